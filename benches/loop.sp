@@ -1,0 +1,131 @@
+* meerkat-phase transconductor local loops
+.param vid=0
+
+* supplies and control
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* reference current from a PMOS source
+iref refgate 0 10u
+xmrd refgate refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs ibias refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs through 10 kOhm, INN mirrored about the common mode
+vcm cm 0 0.6
+vip sourcep 0 {0.6+vid/2}
+ein sourcen cm sourcep cm -1
+rip sourcep inp 10k
+rin sourcen inn 10k
+
+* front end
+xbias vdd 0 ibias pd pbp pbn nbp nbn mkp_bias
+xgm vdd 0 inp inn sp sn xpr xnr pbp pbn nbp nbn mkp_gm
+xmir vdd 0 sp sn xp xn pd mkp_mirror
+
+* loop probes at X, return side xpr/xnr, forward side xp/xn
+vtp xp xpr dc 0 ac 0
+itp 0 xpr dc 0 ac 0
+vtn xn xnr dc 0 ac 0
+itn 0 xnr dc 0 ac 0
+
+* ring replica loads
+xmsnp lowp xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlnp gatep xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspp highp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsnn lown xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlnn gaten xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspn highn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vlowp lowp 0 0.5
+vlown lown 0 0.5
+vhighp highp 0 {vdd-0.5}
+vhighn highn 0 {vdd-0.5}
+
+.control
+set noaskquit
+
+* sweep -FS, 0, +FS and keep the least Vds - Vdsat
+save all @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xgm.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[id]
+save @m.xmir.xmdp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmir.xmdn.msky130_fd_pr__nfet_01v8[vdsat]
+dc vip 0.5 0.7 0.1
+let h_mtp = 1000*(v(vdd) - v(sp) - @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let h_mtn = 1000*(v(vdd) - v(sn) - @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+let h_mpp = 1000*(v(sp) - v(xp) - @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_mpn = 1000*(v(sn) - v(xn) - @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_mbp = 1000*(v(xp) - @m.xgm.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
+let h_mbn = 1000*(v(xn) - @m.xgm.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
+let h_mfp = 1000*(v(sp) - @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[vdsat])
+let h_mfn = 1000*(v(sn) - @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[vdsat])
+let h_mdp = 1000*(v(xp) - @m.xmir.xmdp.msky130_fd_pr__nfet_01v8[vdsat])
+let h_mdn = 1000*(v(xn) - @m.xmir.xmdn.msky130_fd_pr__nfet_01v8[vdsat])
+let ifp = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8[id]
+let ifn = 1e6*@m.xmir.xmfn.msky130_fd_pr__nfet_01v8[id]
+print v(inp) v(sp) v(sn) v(xp) v(xn) ifp ifn
+print h_mtp h_mtn h_mpp h_mpn h_mbp h_mbn h_mfp h_mfn
+let headroom = 1e9
+set worstname = none
+foreach dev mtp mtn mpp mpn mbp mbn mfp mfn mdp mdn
+  let least = vecmin(h_$dev)
+  if least < headroom
+    let headroom = least
+    set worstname = $dev
+  end
+end
+echo "headroom_mv = $&headroom"
+echo "headroom_device: $worstname"
+
+* loop gain at zero input, Middlebrook double injection at each X
+alter vip dc = 0.6
+alter @vtp[acmag] = 1
+ac dec 40 100 10g
+alter @vtp[acmag] = 0
+alter @itp[acmag] = 1
+ac dec 40 100 10g
+alter @itp[acmag] = 0
+alter @vtn[acmag] = 1
+ac dec 40 100 10g
+alter @vtn[acmag] = 0
+alter @itn[acmag] = 1
+ac dec 40 100 10g
+
+* combine the two injections, T = -A Zi / (Zi + Zo)
+let pmworst = 360
+let index = 0
+foreach side p n
+  let index = index + 1
+  set first = ac1
+  set second = ac2
+  if index > 1
+    set first = ac3
+    set second = ac4
+  end
+  let vx1 = {$first}.v(x{$side}r)
+  let vy1 = {$first}.v(x$side)
+  let iy1 = -{$first}.i(vt$side)
+  let v2 = {$second}.v(x{$side}r)
+  let zi = vy1/iy1
+  let zo = v2*(1 - vx1/vy1)
+  let gain = vx1/vy1 + zo/zi
+  let tloop = -gain*zi/(zi + zo)
+  let tmag = mag(tloop)
+  let tph = 180/pi*cph(tloop)
+  let dcgain = db(tmag[0])
+  let k = 0
+  while tmag[k] > 1
+    let k = k + 1
+  end
+  let fc = frequency[k]
+  let pm = 180 + tph[k]
+  echo "side $side: dc loop gain $&dcgain dB, crossover $&fc Hz, phase margin $&pm deg"
+  if pm < pmworst
+    let pmworst = pm
+  end
+end
+echo "phase_margin_deg = $&pmworst"
+.endc
+.end
