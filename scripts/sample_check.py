@@ -129,12 +129,17 @@ def code_value(changes, prefix, time_ps):
     return value
 
 
-def judge(changes, end_ps, from_ns, period_ns, clock="ck"):
+def in_ranges(time_ps, ranges):
+    return any(start * 1000 <= time_ps <= end * 1000 for start, end in ranges)
+
+
+def judge(changes, end_ps, from_ns, period_ns, clock="ck", positive=(), negative=()):
     if clock not in changes:
         raise DumpError(f"clock {clock} is missing from the dump")
     instants = [t for t in rising_edges(changes[clock]) if t >= from_ns * 1000 - period_ns * 1000 * (LATENCY + 2)]
     period_ps = period_ns * 1000
     report = {"samples": 0, "bad_samples": 0}
+    codes = {}
     for ring, taps, code in (("p", "tp", "code_p"), ("n", "tn", "code_n")):
         edges = ring_edges(changes, taps)
         counted = advances(edges, instants)
@@ -149,6 +154,7 @@ def judge(changes, end_ps, from_ns, period_ns, clock="ck"):
             advance = counted[n - 1]
             value = code_value(changes, code, read_at)
             judged += 1
+            codes.setdefault(n, {})[ring] = value
             if advance is None or value is None or abs(value - advance) >= 2:
                 bad += 1
         if judged and len(edges) > 1:
@@ -159,7 +165,28 @@ def judge(changes, end_ps, from_ns, period_ns, clock="ck"):
         report[f"bad_{ring}"] = bad
         report["bad_samples"] += bad
         report["samples"] = judged
+
+    # Check the sign of code_p - code_n where the input's sign is known
+    wrong = 0
+    for n, pair in codes.items():
+        if pair.get("p") is None or pair.get("n") is None:
+            continue
+        difference = pair["p"] - pair["n"]
+        if in_ranges(instants[n], positive) and difference <= 0:
+            wrong += 1
+        if in_ranges(instants[n], negative) and difference >= 0:
+            wrong += 1
+    report["sign_errors"] = wrong
+    report["bad_samples"] += wrong
     return report
+
+
+def parse_ranges(words):
+    ranges = []
+    for word in words or []:
+        start, _, end = word.partition(":")
+        ranges.append((float(start), float(end)))
+    return ranges
 
 
 def main(argv=None):
@@ -169,6 +196,8 @@ def main(argv=None):
     parser.add_argument("--to-ns", type=float, required=True, help="end of the run")
     parser.add_argument("--period-ns", type=float, default=25.0)
     parser.add_argument("--min-samples", type=int, required=True)
+    parser.add_argument("--positive-ns", nargs="*", help="START:END ranges of positive input")
+    parser.add_argument("--negative-ns", nargs="*", help="START:END ranges of negative input")
     args = parser.parse_args(argv)
     path = args.dump
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
@@ -178,14 +207,15 @@ def main(argv=None):
         changes, last = read_vcd(path)
         if last < args.to_ns * 1000 - 2 * args.period_ns * 1000:
             raise DumpError(f"dump ends at {last / 1000:.1f} ns, before {args.to_ns:.1f} ns")
-        report = judge(changes, last, args.from_ns, args.period_ns)
+        report = judge(changes, last, args.from_ns, args.period_ns,
+                       positive=parse_ranges(args.positive_ns), negative=parse_ranges(args.negative_ns))
     except DumpError as error:
         print(f"sample_check: error: {error}", file=sys.stderr)
         return 2
     if report["samples"] < args.min_samples:
         print(f"sample_check: error: {report['samples']} samples judged, {args.min_samples} needed", file=sys.stderr)
         return 2
-    for name in ("samples", "bad_p", "bad_n", "fp_mhz", "fn_mhz", "bad_samples"):
+    for name in ("samples", "bad_p", "bad_n", "sign_errors", "fp_mhz", "fn_mhz", "bad_samples"):
         value = report[name]
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

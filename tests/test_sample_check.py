@@ -14,12 +14,12 @@ import sample_check  # noqa: E402
 SAMPLES = 200
 
 
-def run(tmp_path, capsys, **options):
+def run(tmp_path, capsys, extra=(), **options):
     rings = options.pop("rings", {"p": quantizer.Ring(27.1e6, 0.3), "n": quantizer.Ring(10.4e6, 5.6)})
     path = tmp_path / "run.vcd"
     end = quantizer.write_dump(str(path), rings, SAMPLES, **options)
     code = sample_check.main([str(path), "--from-ns", "100", "--to-ns", str(end * 1e9 - 60),
-                              "--min-samples", "150"])
+                              "--min-samples", "150", *extra])
     output = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     return code, figures
@@ -32,6 +32,14 @@ def test_ideal_quantizer_with_jitter_has_no_bad_sample(tmp_path, capsys):
     assert int(figures["samples"]) >= 150
     assert abs(float(figures["fp_mhz"]) - 27.1) < 0.2
     assert abs(float(figures["fn_mhz"]) - 10.4) < 0.2
+
+
+def test_code_sign_is_held_to_the_input(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, extra=["--positive-ns", "0:5000"])
+    assert int(figures["sign_errors"]) == 0 and int(figures["bad_samples"]) == 0
+    code, figures = run(tmp_path, capsys, extra=["--negative-ns", "0:5000"])
+    assert int(figures["sign_errors"]) > 150
+    assert int(figures["bad_samples"]) == int(figures["sign_errors"])
 
 
 def test_swapped_taps_give_many_bad_samples(tmp_path, capsys):
