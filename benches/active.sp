@@ -45,9 +45,12 @@ cqn4 qn4 0 5f
 cqn5 qn5 0 5f
 cqn6 qn6 0 5f
 
+* KLU is about a third faster on the whole macro
+.options klu
+
 .control
 save vsense_vdd#branch vsense_ib#branch
-tran 50p 2.5u 0 50p
+tran 100p 2.5u
 
 * Average over whole clock periods after wake-up
 meas tran ivdd avg vsense_vdd#branch from=1.5u to=2.5u

@@ -2,9 +2,11 @@ Sampler aperture sweep
 
 .include spice/mkp_sampler.sp
 
+* starved-node ramp, 1.8 V over 120 fF at 30 uA
 .param tramp=7.2n
 .param tedge=12n
 .param tother=12n
+.param twidth=17.8n
 .param vother=1.8
 
 * tap pair as in the ring, the starved node replaced by a ramp
@@ -30,7 +32,7 @@ RPD pdsrc pd 1k
 XDRV vdd 0 clk pd ck mkp_clkdrv
 
 * swept tap edge on P0, ramps of the starved node
-VEDGE edgesrc 0 pulse(0 {vdd} {tedge} {tramp} {tramp} {25n-tramp} 50n)
+VEDGE edgesrc 0 pulse(0 {vdd} {tedge} {tramp} {tramp} {twidth} 50n)
 REDGE edgesrc s0 1k
 XTAP0 vring 0 s0 tp0 bp0 tapdriver
 
@@ -83,7 +85,7 @@ CQN5 qn5 0 10f
 CQN6 qn6 0 10f
 
 .control
-save v(ck) v(tp0) v(bp0) v(qp0) i(VSUP) v(vdd)
+save v(ck) v(tp0) v(bp0) v(qp0) v(xtap0.next) i(VSUP) v(vdd)
 
 * calibrate with every tap edge midway between clock edges
 echo "sampler: calibration run"
@@ -100,6 +102,8 @@ meas tran tckrise trig v(ck) val=$&low rise=2 targ v(ck) val=$&high rise=2
 meas tran tckfall trig v(ck) val=$&high fall=2 targ v(ck) val=$&low fall=2
 meas tran trise when v(tp0)=v(bp0) cross=1
 meas tran tfall when v(tp0)=v(bp0) cross=2
+meas tran tnextrise when v(xtap0.next)=$half cross=1
+meas tran tnextfall when v(xtap0.next)=$half cross=2
 meas tran ibank avg i(VSUP) from=$&tck1 to=$&tck3
 let i_sampler = -ibank*1e6
 let ck_rise = tckrise*1e12
@@ -108,22 +112,32 @@ echo "i_sampler_ua = $&i_sampler"
 echo "ck_rise_ps = $&ck_rise"
 echo "ck_fall_ps = $&ck_fall"
 let base = 12n + tck2 - trise
-let skew = (tfall - trise - 25n) - (tck3 - tck2)
+let skew = (tfall - trise) - (tck3 - tck2)
 set base = $&base
 set skew = $&skew
+
+* move the falling edge so that both edges sweep the same offsets
+let width = 25n - 7.2n - skew
+alterparam twidth = $&width
 set tck2 = $&tck2
 set tck3 = $&tck3
+let nextrise = tnextrise
+let nextfall = tnextfall
+set nextrise = $&nextrise
+set nextfall = $&nextfall
 
 * sweep the tap edge across the second clock edge (tap rising) and the third (tap falling)
+* The sweep runs late to +500 ps because the latch decides well after the clock crossing at ss.
 * Offsets come from the calibrated crossings, so that the sampler's own kickback does not move them.
 alterparam vother = 0
-set prise = none
-set flip = none
-set flipfall = none
+set prise = -1
+set found = 0
+set foundfall = 0
 set flips = 0
 set tcqmax = 0
-set tcqfast = none
-foreach target -160 -150 -140 -130 -120 -110 -100 -90 -80 -70 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160
+set tcqfast = -1
+set kick = 0
+foreach target -150 -140 -130 -120 -110 -100 -90 -80 -70 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250 260 270 280 290 300 325 350 375 400 425 450 475 500
   let td = $base + $target*1e-12
   alterparam tedge = $&td
   reset
@@ -135,7 +149,22 @@ foreach target -160 -150 -140 -130 -120 -110 -100 -90 -80 -70 -60 -50 -40 -30 -2
   meas tran q2 find v(qp0) at=$&sample2
   meas tran q3 find v(qp0) at=$&sample3
   let offset = $target
-  let offsetfall = $target + $skew*1e12
+
+* measure how far the kickback moves the next stage
+  let from2 = $tck2 - 1n
+  let from3 = $tck3 - 1n
+  meas tran tn2 when v(xtap0.next)=$half cross=1 from=$&from2
+  meas tran tn3 when v(xtap0.next)=$half cross=1 from=$&from3
+  let shift2 = abs(tn2 - ($base + $target*1e-12 - 12n + $nextrise))*1e12
+  let shift3 = abs(tn3 - ($base + $target*1e-12 - 12n - $skew + $nextfall))*1e12
+  let worse = shift2 gt $kick
+  if worse
+    set kick = $&shift2
+  end
+  let worse = shift3 gt $kick
+  if worse
+    set kick = $&shift3
+  end
   let d1 = q1 gt $half
   let d2 = q2 gt $half
   let d3 = q3 gt $half
@@ -149,10 +178,10 @@ foreach target -160 -150 -140 -130 -120 -110 -100 -90 -80 -70 -60 -50 -40 -30 -2
     meas tran tq3 when v(qp0)=$half cross=1 from=$tck3
     let tcq3 = (tq3 - $tck3)*1e12
   end
-  echo "sampler: offset $&offset ps rising, $&offsetfall ps falling, decisions $&d2 $&d3, clock to Q $&tcq2 $&tcq3 ps"
+  echo "sampler: offset $&offset ps, decisions $&d2 (tap rising) $&d3 (tap falling), clock to Q $&tcq2 $&tcq3 ps"
 
 * track the decision changes and the slowest clock to Q
-  if $tcqfast eq none
+  if $tcqfast lt 0
     set tcqfast = $&tcq2
   end
   let worse = tcq2 gt $tcqmax
@@ -163,33 +192,39 @@ foreach target -160 -150 -140 -130 -120 -110 -100 -90 -80 -70 -60 -50 -40 -30 -2
   if worse
     set tcqmax = $&tcq3
   end
-  if $prise ne none
+  if $prise ge 0
     let changed = d2 ne $prise
     if changed
       let flip = ($poffset + offset)/2
       set flip = $&flip
+      set found = 1
       let flips = $flips + 1
       set flips = $&flips
     end
     let changed = d3 ne $pfall
     if changed
-      let flipfall = ($poffsetfall + offsetfall)/2
+      let flipfall = ($poffset + offset)/2
       set flipfall = $&flipfall
+      set foundfall = 1
     end
   end
   set prise = $&d2
   set pfall = $&d3
   set poffset = $&offset
-  set poffsetfall = $&offsetfall
 end
 
 * report
 let tcq_worst = $tcqmax*1e-3
-echo "flip_ps = $flip"
-echo "flip_fall_ps = $flipfall"
+if $found
+  echo "flip_ps = $flip"
+end
+if $foundfall
+  echo "flip_fall_ps = $flipfall"
+end
 echo "rising_flips = $flips"
 echo "tcq_ps = $tcqfast"
 echo "tcq_worst_ns = $&tcq_worst"
+echo "kick_ps = $kick"
 .endc
 
 .end

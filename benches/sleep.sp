@@ -45,6 +45,9 @@ cqn4 qn4 0 5f
 cqn5 qn5 0 5f
 cqn6 qn6 0 5f
 
+* KLU is about a third faster on the whole macro
+.options klu
+
 .control
 save vsense_vdd#branch vsense_ib#branch
 tran 100p 1.5u 0 1n

@@ -57,9 +57,12 @@ alogic [dclk drst_n dpd dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0 dqp6 dqp5 dqp4 dqp3 d
 * Sampling clock and taps as events, for the count
 atap [xadc.ck xadc.tp0 xadc.tp1 xadc.tp2 xadc.tp3 xadc.tp4 xadc.tp5 xadc.tp6 xadc.tn0 xadc.tn1 xadc.tn2 xadc.tn3 xadc.tn4 xadc.tn5 xadc.tn6] [ck tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6] tap_bridge
 
+* KLU is about a third faster on the whole macro
+.options klu
+
 .control
 save v(xadc.xp) v(xadc.xn)
-tran 50p 5u 0 50p
+tran 100p 5u
 eprvcd ck tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 code_n3 code_n2 code_n1 code_n0 code_p3 code_p2 code_p1 code_p0 > steps.vcd
 .endc
 .end

@@ -45,10 +45,13 @@ cqn4 qn4 0 5f
 cqn5 qn5 0 5f
 cqn6 qn6 0 5f
 
+* KLU is about a third faster on the whole macro
+.options klu
+
 .control
-save v(xadc.tp0) v(xadc.tn0)
-tran 50p 3u 0 50p
-let half = vdd/2
+save v(vdd) v(xadc.tp0) v(xadc.tn0)
+tran 100p 3u
+let half = vecmax(v(vdd))/2
 
 * Measure each ring over three periods, 0.4 us after each step
 meas tran p1a when v(xadc.tp0)=half rise=1 from=0.4u

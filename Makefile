@@ -1,0 +1,30 @@
+# meerkat-phase build
+
+PYTHON ?= python3
+RTL := rtl/mkp_phase.sv rtl/mkp_digital.sv rtl/mkp_cosim.sv
+
+.PHONY: all rtl tables test signoff clean
+
+all: rtl tables
+
+# Logic for co-simulation
+rtl: build/rtl/mkp_cosim.vvp
+
+build/rtl/mkp_cosim.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Sizing tables at tt, ss and ff
+tables: build/tables/stage_delay_ff.csv
+
+build/tables/stage_delay_ff.csv: scripts/tables.py scripts/kit.py
+	$(PYTHON) scripts/tables.py --out build/tables
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build
