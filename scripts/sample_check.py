@@ -20,6 +20,7 @@ def read_vcd(path):
         raise DumpError(f"{path}: no such dump")
     codes = {}
     changes = {}
+    scale = None
     time = None
     last_time = 0
     in_definitions = True
@@ -29,7 +30,9 @@ def read_vcd(path):
             if not word:
                 continue
             if in_definitions:
-                if word.startswith("$var"):
+                if word.startswith("$timescale"):
+                    scale = timescale_ps(word, path, number)
+                elif word.startswith("$var"):
                     parts = word.split()
                     if len(parts) < 6 or parts[2] != "1":
                         raise DumpError(f"{path}:{number}: unreadable $var line")
@@ -39,8 +42,10 @@ def read_vcd(path):
                     in_definitions = False
                 continue
             if word.startswith("#"):
+                if scale is None:
+                    raise DumpError(f"{path}: no $timescale line")
                 try:
-                    time = int(word[1:])
+                    time = int(word[1:]) * scale
                 except ValueError:
                     raise DumpError(f"{path}:{number}: bad time stamp") from None
                 if time < last_time:
@@ -56,6 +61,20 @@ def read_vcd(path):
     if in_definitions:
         raise DumpError(f"{path}: no $enddefinitions, the dump is cut short")
     return changes, last_time
+
+
+UNITS_PS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
+
+
+def timescale_ps(line, path, number):
+    """One time unit of the dump in picoseconds"""
+    words = line.replace("$timescale", "").replace("$end", "").split()
+    text = "".join(words)
+    digits = text.rstrip("abcdefghijklmnopqrstuvwxyz")
+    unit = text[len(digits):]
+    if digits not in ("1", "10", "100") or unit not in UNITS_PS:
+        raise DumpError(f"{path}:{number}: unreadable $timescale")
+    return int(digits) * UNITS_PS[unit]
 
 
 def value_at(history, time_ps):

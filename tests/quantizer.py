@@ -39,7 +39,7 @@ class Ring:
         return [((m - self.phase) / (STATES * self.frequency), m) for m in range(first, last + 1)]
 
 
-def write_dump(path, rings, samples, period_s=25e-9, jitter_states=0.05, seed=1,
+def write_dump(path, rings, samples, period_s=25e-9, jitter_states=0.05, seed=1, unit="ps",
                tap_order=tuple(range(TAPS)), code_scale=1, code_sign=1, cut_at=None,
                bad_ring=None):
     """One VCD with clock, taps and codes; options plant the faults that the tests look for"""
@@ -87,7 +87,8 @@ def write_dump(path, rings, samples, period_s=25e-9, jitter_states=0.05, seed=1,
             initial[f"t{r}{tap_order[k]}"] = start[k]
         for b in range(4):
             initial[f"code_{r}{b}"] = 0
-    lines = ["$timescale 1 ps $end"]
+    per_second = {"ps": 1e12, "fs": 1e15}[unit]
+    lines = [f"$timescale 1 {unit} $end"]
     lines += [f"$var wire 1 {symbols[n]} {n} $end" for n in names]
     lines += ["$enddefinitions $end", "$dumpvars"]
     lines += [f"{initial[n]}{symbols[n]}" for n in names]
@@ -95,8 +96,8 @@ def write_dump(path, rings, samples, period_s=25e-9, jitter_states=0.05, seed=1,
     events.sort(key=lambda e: e[0])
     current = None
     for time, name, value in events:
-        stamp = int(round(time * 1e12))
-        if cut_at is not None and stamp > cut_at * 1e12:
+        stamp = int(round(time * per_second))
+        if cut_at is not None and stamp > cut_at * per_second:
             break
         if stamp != current:
             lines.append(f"#{stamp}")

@@ -34,6 +34,19 @@ def test_ideal_quantizer_with_jitter_has_no_bad_sample(tmp_path, capsys):
     assert abs(float(figures["fn_mhz"]) - 10.4) < 0.2
 
 
+def test_femtosecond_dump_reads_the_same(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, unit="fs")
+    assert code == 0
+    assert int(figures["bad_samples"]) == 0
+    assert abs(float(figures["fp_mhz"]) - 27.1) < 0.2
+
+
+def test_missing_timescale_fails(tmp_path, capsys):
+    path = tmp_path / "notime.vcd"
+    path.write_text("$var wire 1 ! ck $end\n$enddefinitions $end\n#10\n1!\n")
+    assert sample_check.main([str(path), "--from-ns", "0", "--to-ns", "0", "--min-samples", "0"]) != 0
+
+
 def test_code_sign_is_held_to_the_input(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, extra=["--positive-ns", "0:5000"])
     assert int(figures["sign_errors"]) == 0 and int(figures["bad_samples"]) == 0
