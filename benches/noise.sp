@@ -75,7 +75,7 @@ echo "vn_uvrms = $&vn"
 * rank the devices, input-referred uVrms
 let count = 0
 let contrib = vector(48)
-set names = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8 .m.xgm.xmbn.msky130_fd_pr__nfet_01v8 _r.xgm.xrsp.rbody _r.xgm.xrsn.rbody _r.xgm.xrsp.rhead _r.xgm.xrsn.rhead _r.xgm.xrbp.rbody _r.xgm.xrbn.rbody .m.xmir.xmfp.msky130_fd_pr__nfet_01v8 .m.xmir.xmfn.msky130_fd_pr__nfet_01v8 .m.xmir.xmcp.msky130_fd_pr__nfet_01v8 .m.xmir.xmcn.msky130_fd_pr__nfet_01v8 .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmsi.msky130_fd_pr__pfet_01v8 .m.xbias.xmsg.msky130_fd_pr__pfet_01v8 .m.xbias.xmsl.msky130_fd_pr__nfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmsnp.msky130_fd_pr__pfet_01v8 .m.xbias.xmsnn.msky130_fd_pr__pfet_01v8 .m.xmsnp.msky130_fd_pr__nfet_01v8 .m.xmsnn.msky130_fd_pr__nfet_01v8 .m.xmlnp.msky130_fd_pr__nfet_01v8 .m.xmlnn.msky130_fd_pr__nfet_01v8 .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
+set names = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8 .m.xgm.xmbn.msky130_fd_pr__nfet_01v8 _r.xgm.xrsp.rbody _r.xgm.xrsn.rbody _r.xgm.xrsp.rhead _r.xgm.xrsn.rhead _r.xgm.xrbp.rbody _r.xgm.xrbn.rbody .m.xmir.xmfp.msky130_fd_pr__nfet_01v8 .m.xmir.xmfn.msky130_fd_pr__nfet_01v8 .m.xmir.xmcp.msky130_fd_pr__nfet_01v8 .m.xmir.xmcn.msky130_fd_pr__nfet_01v8 .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmsi.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsg.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsl.msky130_fd_pr__nfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmsnp.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsnn.msky130_fd_pr__pfet_01v8_lvt .m.xmsnp.msky130_fd_pr__nfet_01v8 .m.xmsnn.msky130_fd_pr__nfet_01v8 .m.xmlnp.msky130_fd_pr__nfet_01v8 .m.xmlnn.msky130_fd_pr__nfet_01v8 .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
 foreach dev $names
   let contrib[count] = 1e6*onoise_total$dev/gain
   let count = count + 1
