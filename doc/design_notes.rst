@@ -7,7 +7,13 @@ Transconductor and mirrors
 --------------------------
 
 Headroom of the input device and tail
-   MF at w=8 l=4 needs 0.96 V of gate drive at 43 uA, not the 0.75 V that the plan assumed, so X sits higher and MP and MT share only 0.54 V of saturation margin at tt. MP became a long pfet_01v8_lvt (w=44 l=8) and MT runs at gm/ID 6.2 instead of 5 or less. The headroom at ss and ff is still negative (about -121 mV and -166 mV in the loop bench) because the lvt device's source-gate voltage moves about 0.3 V over the corners. This is open.
+   MF at w=8 l=4 needs 0.96 V of gate drive at 43 uA, not the 0.75 V that the plan assumed, so X sits higher and MP and MT share only 0.54 V of saturation margin at tt. MP became a long pfet_01v8_lvt (w=48 l=8). With MT at gm/ID 6.2 the tail left saturation at 1.62 V even at tt (-68 mV of headroom), MF carried 20.7 uA instead of 30 uA, and the rings ran far too slow. MT is now w=320 l=4 at gm/ID 13 (Vdsat 0.12 V), which gives at least 54 mV of headroom at tt from 1.62 V to 1.98 V. The headroom at ss and ff is still negative (-66 mV and -154 mV in the loop bench) because the lvt device's source-gate voltage moves about 0.4 V between ss at -40 C and ff at 105 C while X hardly moves. No single size of MP serves both, so this is open.
+
+Tail current following the supply
+   The tail diode needed 1.3 V, which left the 5 uA leg MN1 in triode, and the tail current moved from 30 uA to 43 uA over the supply range. A higher gm/ID for MT and its diode MPD and 20 kOhm instead of 30 kOhm of degeneration keep MN1 at 4.9 uA to 5.0 uA.
+
+IBIAS too high for a PMOS source at 1.62 V
+   With 30 kOhm of degeneration and MN0's gate drive, IBIAS sat at 1.22 V and the bench's PMOS source delivered only 9.5 uA at 1.62 V. A wider MN0 and 20 kOhm bring IBIAS to 1.03 V.
 
 Sink noise reaching the rings three times over
    The noise of the I_B sink reaches the ring current as 1 + 2/(gm_MP Rs), and gm_MP Rs is close to 1. MB is now w=20 l=20 with 30 kOhm of res_high_po in its source, mirrored by an identical degenerated diode in the bias. Its contribution fell from 12.8 uV to 3.7 uV.
@@ -22,7 +28,10 @@ Local loop at 34 degrees of phase margin
    The pole at the source node lies near the 11 MHz crossover. A MOS capacitor of about 3 pF (nfet w=26 l=15) at each X brings the margin to 67.6 degrees.
 
 Reference switches dropping 0.5 V
-   With body effect, nfet switches near 1 V of signal drop more than half a volt. The IBIAS input, NREF gate and NB line switches are pfets.
+   With body effect, nfet switches near 1 V of signal drop more than half a volt. The IBIAS input, NREF gate and NB line switches are pfets. Once NREF fell to 0.97 V a pfet_01v8 switch was barely on at -40 C and its channel noise reached MB (10 uV input-referred), so these switches are pfet_01v8_lvt.
+
+Phase margin at ss after the tail rework
+   With MT back in saturation at ss the loop gain and crossover rose, and the margin fell to 55.8 degrees. The MOS capacitor at X grew to w=40 l=15, which gives 63.7 degrees at ss and at least 70 degrees at tt.
 
 Flicker area against the ring's sources
    The noise row is dominated by the flicker of MF and its ring copies (45.8 uV in all at tt against 20 uV). Making MF, MSN and ML w=32 l=16 (16 times the area) brought the noise bench to 20.3 uV at -40 C and 24.4 uV at 105 C, and the loop kept 80 degrees without its capacitor. The ring then ran 27% fast at 30 uA and its first period after power-down was 40% off, because each rail source drops into triode between its ramps and the channel charge of 4 pF of gate is dumped into the next ramp. The copies were returned to w=8 l=4, and the noise row stays open until the ring's sources conduct continuously.
@@ -42,8 +51,29 @@ No headroom for a standard pfet leg
 Sublinear tuning
    The frequency went as the 0.8th power of the current (about 4% bow) because of 0.55 ns to 0.7 ns of fixed delay per stage, mostly in the first inverter driven by a slow ramp. Larger tap inverters took the bow to 2.8%, still above the plan's 10% share of the ramp time at 36 MHz.
 
+Sampler and clock driver
+------------------------
+
+Slow clock edge
+   A NAND and one 5/2 inverter gave a 274 ps rise on CK into 14 latches and 40 fF of wire. A NAND followed by a taper of three inverters up to 12/5 gives 125 ps at tt and 186 ps at ss.
+
+Leakage of standard pfets in power-down
+   A standard 12 um output pfet leaks about 1.4 uA at ff and 105 C. Every pfet that is off in power-down is an hvt device, and the bank with its driver draws 8.6 nA there (scratch deck).
+
+Rising taps decided later than falling ones
+   The latch decides a rising tap 215 ps after CK but a falling one 95 ps after (437 ps and 135 ps at ss). Bk is slow (about 650 ps), so when Tk rises both inputs sit near the nfet threshold and the drain nodes stall. Low-Vt input devices moved the decision about 50 ps earlier. The remaining 120 ps (tt) to 300 ps (ss) is 6% to 15% of a state at 36 MHz and is open. A double-tail latch is the likely fix.
+
+Slow resolution near metastability
+   The worst clock-to-Q over the 10 ps sweep is 9.6 ns at tt, inside the 12.5 ns that the falling-edge capture allows but with little margin, because the latch has almost no regeneration current once both inputs are weak. This is open.
+
 Whole circuit
 -------------
+
+Wrong sign of the code
+   Ring P copied the INP side's MF, which carries less current as INP rises, so code_p - code_n fell with the input. The macro crosses XP and XN once on the way to the rings, and the steps bench counts every sample of the wrong sign as bad.
+
+Dump time unit
+   ngspice chose a femtosecond time unit in the whole-circuit event dump, while the counting script assumed picoseconds and reported nonsense frequencies. The script reads the unit from the dump's $timescale line and fails when it is missing.
 
 Transient cost of the whole macro
    A whole-macro transient took about 11 ms of CPU per time point with the default solver and a forced 50 ps step, which made a 3 us tuning run last more than ten minutes. The whole-circuit decks use KLU and let ngspice choose its step (about 9 ms per time point), because the edges already hold the step short where it matters.
