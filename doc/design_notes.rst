@@ -66,6 +66,9 @@ Rising taps decided later than falling ones
 Slow resolution near metastability
    The worst clock-to-Q over the 10 ps sweep is 9.6 ns at tt, inside the 12.5 ns that the falling-edge capture allows but with little margin, because the latch has almost no regeneration current once both inputs are weak. This is open.
 
+Crowbar current of the first inverter
+   Each ring drew 93 uA from VDD at 30 uA of ring current, against about 65 uA budgeted, and the whole macro 328 uA at tt against the 320 uA limit. The first inverter of each stage conducts from rail to rail for several nanoseconds while the slow ramp crosses it. Doubling its length to 0.3 um cut the ring to 78 uA, and the ramp capacitors were trimmed to w=5.4 to restore 19.6 MHz at 30 uA. The bow of the tuning curve grew from 2.8% to 3.9%.
+
 Whole circuit
 -------------
 
