@@ -48,7 +48,7 @@ First review
      - Wakeup row, with bias, X and ring settle times printed.
    * - Nothing could see the two rings pulling into lock, and one sink bias line was shared.
      - moderate
-     - Separate bias lines and supplies per side, and no net shared between the rings but VDD, VSS and PD.
+     - Each side has its own bias line nets (PBP, PBN, NBP, NBN), each with its own switch, and no net is shared between the rings but VDD, VSS and PD. The reference diodes behind the lines are shared, because their noise then cancels in the code (see the design notes).
      - Not covered yet. The pulling bench is not built and stands in ``signoff/pending``.
    * - A start from reset alone gave a wrong first code and a partial decimator word.
      - moderate
@@ -56,8 +56,8 @@ First review
      - The steps and sine runs start from reset and judge samples after the reload. The logic-bench case is not built yet (pending).
    * - Beyond full scale nothing capped a ring, and at 2.3 times full scale the code wrapped.
      - moderate
-     - The ring current is bounded by the transconductor's tail current. See the design notes for the cap.
-     - Steps row with a step to 1.5 times full scale.
+     - Not built yet. The ring current is bounded only by the tail current (60 uA), and the cap stands in ``signoff/pending``.
+     - Steps row with a step to 1.5 times full scale, which holds at tt.
    * - The CPU budget used optimistic simulation times.
      - moderate
      - Shorter runs and faults on short rows.
@@ -80,9 +80,9 @@ Second review
      - The steps bench counts every sample whose code_p - code_n has the wrong sign at -FS or +FS as bad (``sign_errors``).
    * - Starving devices large enough for the flicker budget load X with about 50 pF and stop acting as current sources once they switch every cycle.
      - serious
-     - Each ring rail has one shared, continuously conducting source, so X drives three devices (MF, the ring's nfet source and its PMOS leg) instead of nine, and no source switches.
-     - Wakeup row and tuning rows. The flicker budget itself is judged by the noise row.
+     - Each ring has one source per rail, so X drives three devices (MF, the ring's nfet source and its PMOS leg) instead of nine. The sources still stop between ramps of their own polarity, and with the area that the flicker budget needs (w=32 l=16) the ring ran 27% fast and its first period was 40% off. The copies stay at w=8 l=4 until the sources conduct continuously.
+     - Still open. The noise row stands in ``signoff/pending`` at 46 uV to 51 uV (tt, schematic).
    * - Ring frequency falls below 8 MHz at ff, -40 C, 1.98 V, a combination that no signed-off corner runs.
      - moderate
-     - The centre frequency is raised to 19.8 MHz with the span unchanged in proportion.
-     - Not covered by a row yet. The crossing of temperature and process stands in ``signoff/pending``.
+     - The centre frequency is raised to 19.6 MHz at tt (ring bench), with the span unchanged in proportion.
+     - Not covered by a row yet. The tuning rows run at the corners' own temperatures, and the crossing of temperature and process stands in ``signoff/pending``.
