@@ -1,9 +1,11 @@
 * whole-circuit tuning at -FS, 0 and +FS
+* The first level lasts 4 us, because the macro wakes from power-down at
+* 51 ns and needs about 3 us at ss to settle (wakeup bench).
 .include spice/mkp_vco.sp
 .include spice/mkp_sampler.sp
 .include spice/mkp_adc.sp
 
-.param fs=40e6 vcm=0.6 full=0.2 step=1u
+.param fs=40e6 vcm=0.6 full=0.2 first=4u step=1u
 
 * Supply and sense
 vdd vdd 0 {vdd}
@@ -15,9 +17,9 @@ xref_diode ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xref_out ibias_source ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_ib ibias_source ibias 0
 
-* Inputs through 10 kOhm, one DC level a microsecond
-vinp inp_source 0 pwl(0 {vcm-full/2} {step} {vcm-full/2} {step+2n} {vcm} {2*step} {vcm} {2*step+2n} {vcm+full/2})
-vinn inn_source 0 pwl(0 {vcm+full/2} {step} {vcm+full/2} {step+2n} {vcm} {2*step} {vcm} {2*step+2n} {vcm-full/2})
+* Inputs through 10 kOhm: -FS to 4 us, then 0 and +FS a microsecond each
+vinp inp_source 0 pwl(0 {vcm-full/2} {first} {vcm-full/2} {first+2n} {vcm} {first+step} {vcm} {first+step+2n} {vcm+full/2})
+vinn inn_source 0 pwl(0 {vcm+full/2} {first} {vcm+full/2} {first+2n} {vcm} {first+step} {vcm} {first+step+2n} {vcm-full/2})
 rinp inp_source inp 10k
 rinn inn_source inn 10k
 
@@ -50,22 +52,51 @@ cqn6 qn6 0 5f
 
 .control
 save v(vdd) v(xadc.tp0) v(xadc.tn0)
-tran 100p 3u
+tran 100p 6u
 let half = vecmax(v(vdd))/2
 
-* Measure each ring over three periods, 0.4 us after each step
-meas tran p1a when v(xadc.tp0)=half rise=1 from=0.4u
-meas tran p1b when v(xadc.tp0)=half rise=4 from=0.4u
-meas tran n1a when v(xadc.tn0)=half rise=1 from=0.4u
-meas tran n1b when v(xadc.tn0)=half rise=4 from=0.4u
-meas tran p2a when v(xadc.tp0)=half rise=1 from=1.4u
-meas tran p2b when v(xadc.tp0)=half rise=4 from=1.4u
-meas tran n2a when v(xadc.tn0)=half rise=1 from=1.4u
-meas tran n2b when v(xadc.tn0)=half rise=4 from=1.4u
-meas tran p3a when v(xadc.tp0)=half rise=1 from=2.4u
-meas tran p3b when v(xadc.tp0)=half rise=4 from=2.4u
-meas tran n3a when v(xadc.tn0)=half rise=1 from=2.4u
-meas tran n3b when v(xadc.tn0)=half rise=4 from=2.4u
+* Measure each ring over three periods, 0.6 us before each level ends.
+* A measure that fails keeps the value set here, and no figure is printed.
+let p1a = 0
+let p1b = 0
+let n1a = 0
+let n1b = 0
+let p2a = 0
+let p2b = 0
+let n2a = 0
+let n2b = 0
+let p3a = 0
+let p3b = 0
+let n3a = 0
+let n3b = 0
+meas tran p1a when v(xadc.tp0)=half rise=1 from=3.4u
+meas tran p1b when v(xadc.tp0)=half rise=4 from=3.4u
+meas tran n1a when v(xadc.tn0)=half rise=1 from=3.4u
+meas tran n1b when v(xadc.tn0)=half rise=4 from=3.4u
+meas tran p2a when v(xadc.tp0)=half rise=1 from=4.4u
+meas tran p2b when v(xadc.tp0)=half rise=4 from=4.4u
+meas tran n2a when v(xadc.tn0)=half rise=1 from=4.4u
+meas tran n2b when v(xadc.tn0)=half rise=4 from=4.4u
+meas tran p3a when v(xadc.tp0)=half rise=1 from=5.4u
+meas tran p3b when v(xadc.tp0)=half rise=4 from=5.4u
+meas tran n3a when v(xadc.tn0)=half rise=1 from=5.4u
+meas tran n3b when v(xadc.tn0)=half rise=4 from=5.4u
+
+* Every window must hold its three periods before the level ends
+let ok = 1
+if p1a < 3.4u or p1b > 4u or n1a < 3.4u or n1b > 4u
+  let ok = 0
+end
+if p2a < 4.4u or p2b > 5u or n2a < 4.4u or n2b > 5u
+  let ok = 0
+end
+if p3a < 5.4u or p3b > 6u or n3a < 5.4u or n3b > 6u
+  let ok = 0
+end
+if ok = 0
+  echo "tuning: a ring did not run three periods in every window, so no figure is printed"
+end
+if ok = 1
 
 let fp_neg = 3/(p1b-p1a)/1e6
 let fn_neg = 3/(n1b-n1a)/1e6
@@ -111,5 +142,6 @@ echo "fn_pos_mhz = $&fn_pos"
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "span_mhz = $&span"
+end
 .endc
 .end
