@@ -24,6 +24,8 @@ rinn inn_source inn 10k
 * Clock and power-down through their drivers
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fs-100p} {1/fs})
 rclk clk_source clk 200
+* Power-down is released at 51 ns; the current is averaged from 3.5 us,
+* after the wake-up (up to 3 us in the first cut) has settled.
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 rpd pd_source pd 1k
 
@@ -50,16 +52,18 @@ cqn6 qn6 0 5f
 
 .control
 save vsense_vdd#branch vsense_ib#branch
-tran 100p 2.5u
+tran 100p 4.5u
 
 * Average over whole clock periods after wake-up
-meas tran ivdd avg vsense_vdd#branch from=1.5u to=2.5u
-meas tran iib avg vsense_ib#branch from=1.5u to=2.5u
+meas tran ivdd avg vsense_vdd#branch from=3.5u to=4.5u
+meas tran iib avg vsense_ib#branch from=3.5u to=4.5u
 let idd = (ivdd + iib)*1e6
 let ivdd_ua = ivdd*1e6
 let iib_ua = iib*1e6
 echo "ivdd_ua = $&ivdd_ua"
 echo "iibias_ua = $&iib_ua"
 echo "idd_ua = $&idd"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -127,5 +127,7 @@ foreach side p n
   end
 end
 echo "phase_margin_deg = $&pmworst"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

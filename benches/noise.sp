@@ -107,5 +107,7 @@ echo "mf_flicker_uv = $&mfflicker"
 echo "mf_thermal_uv = $&mfthermal"
 echo "mb_flicker_uv = $&mbflicker"
 echo "mb_thermal_uv = $&mbthermal"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

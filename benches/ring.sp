@@ -105,5 +105,7 @@ echo "f45_mhz = $f45"
 echo "nonlin_pct = $&nonlin"
 echo "i_ring_ua = $iring30"
 echo "first_period_err_pct = $err1_30"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -225,6 +225,8 @@ echo "rising_flips = $flips"
 echo "tcq_ps = $tcqfast"
 echo "tcq_worst_ns = $&tcq_worst"
 echo "kick_ps = $kick"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 
 .end

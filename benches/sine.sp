@@ -64,5 +64,7 @@ atap [xadc.ck xadc.tp0 xadc.tp1 xadc.tp2 xadc.tp3 xadc.tp4 xadc.tp5 xadc.tp6 xad
 save v(xadc.xp) v(xadc.xn)
 tran 100p 12.8u
 eprvcd ck tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 code_n3 code_n2 code_n1 code_n0 code_p3 code_p2 code_p1 code_p0 > sine.vcd
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -61,5 +61,7 @@ let iib_ua = iib*1e6
 echo "ivdd_ua = $&ivdd_ua"
 echo "iibias_ua = $&iib_ua"
 echo "ipd_ua = $&ipd"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -143,5 +143,7 @@ echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "span_mhz = $&span"
 end
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -61,5 +61,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat v(xadc.pbp) v(xadc.pbn) v(xadc.nbp) v(xadc.nbn) v(xadc.xp) v(xadc.xn)
 echo "release_us = 0.5"
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

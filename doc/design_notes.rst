@@ -36,6 +36,9 @@ Phase margin at ss after the tail rework
 Flicker area against the ring's sources
    The noise row is dominated by the flicker of MF and its ring copies (45.8 uV in all at tt against 20 uV). Making MF, MSN and ML w=32 l=16 (16 times the area) brought the noise bench to 20.3 uV at -40 C and 24.4 uV at 105 C, and the loop kept 80 degrees without its capacitor. The ring then ran 27% fast at 30 uA and its first period after power-down was 40% off, because each rail source drops into triode between its ramps and the channel charge of 4 pF of gate is dumped into the next ramp. The copies were returned to w=8 l=4, and the noise row stays open until the ring's sources conduct continuously.
 
+Slow wake-up of the bias lines
+   The first whole run (signoff run, schematic) gave settle_us of 2.55 us at tt, 2.95 us at ss and 2.54 us at ff against 2 us. In power-down PBP and PBN sit at VDD, and at release the 4.4 uA reference leg had to pull about 23 pF of tail gates (two MT at w=320 l=4 and the PREF diode) down by 1.15 V, then settle with a time constant of the line's capacitance over the diode's gm, about 0.4 us. The tails turned on 1.3 us after release, and X rose only then. Attempt 1: the leg carries 13 uA (MN1 w=60 with 13 kOhm, the PREF diode w=117.6, a 1:3 copy instead of 1:9). Its noise is common to both sides. This lowered the phase margin at ss from 63.7 to 58.6 degrees, so the compensation MOS capacitors at X grew from w=40 to w=56 (64.8 degrees at ss). With both changes the wakeup bench gives 1.72 us at tt, 1.69 us at ff and 2.18 us at ss (signoff sim, schematic). At ss the sink lines now set the settling: at release X rises while MB is still in triode with its drain near VSS, its gate-drain capacitance (about 3 pF a side) couples the step of X into NBP and NBN, and the reference line NREF (about 30 pF behind 20 kOhm of degeneration) takes about 0.5 us a time constant to recover. The row stays open at ss. The wakeup bench holds power-down for 0.5 us only; NREF keeps its charge in power-down and drifts with leakage over a long sleep, which no bench covers yet.
+
 Rings
 -----
 
@@ -67,7 +70,7 @@ Slow resolution near metastability
    The worst clock-to-Q over the 10 ps sweep is 9.6 ns at tt, inside the 12.5 ns that the falling-edge capture allows but with little margin, because the latch has almost no regeneration current once both inputs are weak. This is open.
 
 Crowbar current of the first inverter
-   Each ring drew 93 uA from VDD at 30 uA of ring current, against about 65 uA budgeted, and the whole macro 328 uA at tt against the 320 uA limit. The first inverter of each stage conducts from rail to rail for several nanoseconds while the slow ramp crosses it. Doubling its length to 0.3 um cut the ring to 78 uA, and the ramp capacitors were trimmed to w=5.4 to restore 19.6 MHz at 30 uA. The bow of the tuning curve grew from 2.8% to 3.9%.
+   Each ring drew 93 uA from VDD at 30 uA of ring current, against about 65 uA budgeted, and the whole macro 328 uA at tt against the 320 uA limit (in the active bench of the time, which averaged during the wake-up). The first inverter of each stage conducts from rail to rail for several nanoseconds while the slow ramp crosses it. Doubling its length to 0.3 um cut the ring to 78 uA, and the ramp capacitors were trimmed to w=5.4 to restore 19.6 MHz at 30 uA. The bow of the tuning curve grew from 2.8% to 3.9%.
 
 Whole circuit
 -------------
@@ -77,6 +80,15 @@ Wrong sign of the code
 
 Dump time unit
    ngspice chose a femtosecond time unit in the whole-circuit event dump, while the counting script assumed picoseconds and reported nonsense frequencies. The script reads the unit from the dump's $timescale line and fails when it is missing.
+
+Tuning and active current measured during the wake-up
+   The tuning bench took its first level 0.4 us after the start and the active bench averaged from 1.5 us, while the macro was still waking up (2.5 us at tt). The tuning figures at -FS were in fact taken at the mid level, the ss run at 1.62 V found no edges of ring N, and the active current read 298 uA instead of the settled 271 uA (same netlist, active bench from 3.5 us, signoff sim at tt). The tuning bench now holds -FS for 4 us, checks that each window holds three periods before its level ends and prints no figure otherwise; the active bench averages from 3.5 us to 4.5 us.
+
+Sign judged during the step
+   The first whole run counted 1, 3 and 1 wrong-sign samples at tt, ss and ff, and 1 in one mismatch sample. All were within 175 ns after the step from -FS to +FS: the code crosses zero about 125 ns after the step at tt and 175 ns at ss, while each ring's code still matched its own phase advance. The sign is now judged at +FS from 250 ns after the step. An inverted code is wrong in every judged sample, so the check still catches it.
+
+Leakage of the rings and the reference switch at ff
+   The sleep row gave 4.22 uA at ff and 105 C (3.35 uA at VDD, 0.87 uA at IBIAS) against 1 uA; tt and ss pass (0.70 uA and 0.10 uA). An operating point in power-down at ff, 105 C (scratch deck, the sleep bench's netlist) shows where it goes. In each ring the alternating hold leaves a path from the keepers of the even stages through the off lvt ramp switches MPR into the virtual rail VH, and on through the off lvt switches MPA of the odd stages into their held-low nodes, about 0.25 uA to 0.34 uA a stage. The odd stages' second-inverter pfets (standard, l=0.15) are off with the full supply across them, about 0.19 uA each. The IBIAS pin leaks 0.87 uA through the lvt input switch MSI into MN0, whose gate keeps its charge. Not fixed yet: the likely fixes are a switch at the foot of the reference diode instead of MSI, and ramp switches and output pfets of lower leakage or a hold pattern in which no off pfet sees the supply, each to be checked for its effect on the ring's timing.
 
 Transient cost of the whole macro
    A whole-macro transient took about 11 ms of CPU per time point with the default solver and a forced 50 ps step, which made a 3 us tuning run last more than ten minutes. The whole-circuit decks use KLU and let ngspice choose its step (about 9 ms per time point), because the edges already hold the step short where it matters.
