@@ -34,10 +34,10 @@ Phase margin at ss after the tail rework
    With MT back in saturation at ss the loop gain and crossover rose, and the margin fell to 55.8 degrees. The MOS capacitor at X grew to w=40 l=15, which gives 63.7 degrees at ss and at least 70 degrees at tt.
 
 Flicker area against the ring's sources
-   The noise row is dominated by the flicker of MF and its ring copies (45.8 uV in all at tt against 20 uV). Making MF, MSN and ML w=32 l=16 (16 times the area) brought the noise bench to 20.3 uV at -40 C and 24.4 uV at 105 C, and the loop kept 80 degrees without its capacitor. The ring then ran 27% fast at 30 uA and its first period after power-down was 40% off, because each rail source drops into triode between its ramps and the channel charge of 4 pF of gate is dumped into the next ramp. The copies were returned to w=8 l=4, and the noise row stays open until the ring's sources conduct continuously.
+   The noise row is dominated by the flicker of MF and its ring copies (45.8 uV in all at tt against 20 uV when this was tried). Making MF, MSN and ML w=32 l=16 (16 times the area) brought the noise bench to 20.3 uV at -40 C and 24.4 uV at 105 C, and the loop kept 80 degrees without its capacitor. The ring then ran 27% fast at 30 uA and its first period after power-down was 40% off, because each rail source drops into triode between its ramps and the channel charge of 4 pF of gate is dumped into the next ramp. The copies were returned to w=8 l=4, and the noise row stays open until the ring's sources conduct continuously.
 
 Slow wake-up of the bias lines
-   The first whole run (signoff run, schematic) gave settle_us of 2.55 us at tt, 2.95 us at ss and 2.54 us at ff against 2 us. In power-down PBP and PBN sit at VDD, and at release the 4.4 uA reference leg had to pull about 23 pF of tail gates (two MT at w=320 l=4 and the PREF diode) down by 1.15 V, then settle with a time constant of the line's capacitance over the diode's gm, about 0.4 us. The tails turned on 1.3 us after release, and X rose only then. Attempt 1: the leg carries 13 uA (MN1 w=60 with 13 kOhm, the PREF diode w=117.6, a 1:3 copy instead of 1:9). Its noise is common to both sides. This lowered the phase margin at ss from 63.7 to 58.6 degrees, so the compensation MOS capacitors at X grew from w=40 to w=56 (64.8 degrees at ss). With both changes the wakeup bench gives 1.72 us at tt, 1.69 us at ff and 2.18 us at ss (signoff sim, schematic). At ss the sink lines now set the settling: at release X rises while MB is still in triode with its drain near VSS, its gate-drain capacitance (about 3 pF a side) couples the step of X into NBP and NBN, and the reference line NREF (about 30 pF behind 20 kOhm of degeneration) takes about 0.5 us a time constant to recover. The row stays open at ss. The wakeup bench holds power-down for 0.5 us only; NREF keeps its charge in power-down and drifts with leakage over a long sleep, which no bench covers yet.
+   The first whole run (signoff run, schematic) gave settle_us of 2.55 us at tt, 2.95 us at ss and 2.54 us at ff against 2 us. In power-down PBP and PBN sit at VDD, and at release the 4.4 uA reference leg had to pull about 23 pF of tail gates (two MT at w=320 l=4 and the PREF diode) down by 1.15 V, then settle with a time constant of the line's capacitance over the diode's gm, about 0.4 us. The tails turned on 1.3 us after release, and X rose only then. Attempt 1: the leg carries 13 uA (MN1 w=60 with 13 kOhm, the PREF diode w=117.6, a 1:3 copy instead of 1:9). Its noise is common to both sides. This lowered the phase margin at ss from 63.7 to 58.6 degrees, so the compensation MOS capacitors at X grew from w=40 to w=56 (64.8 degrees at ss). With both changes the wakeup bench gives 1.67 us at tt, 1.64 us at ff and 2.12 us at ss (CI run of this change, schematic). At ss the sink lines now set the settling: at release X rises while MB is still in triode with its drain near VSS, its gate-drain capacitance (about 3 pF a side) couples the step of X into NBP and NBN, and the reference line NREF (about 30 pF behind 20 kOhm of degeneration) takes about 0.5 us a time constant to recover. The row stays open at ss. The wakeup bench holds power-down for 0.5 us only; NREF keeps its charge in power-down and drifts with leakage over a long sleep, which no bench covers yet.
 
 Rings
 -----

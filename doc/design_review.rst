@@ -45,7 +45,7 @@ First review
    * - Wake-up was budgeted at 1 us with X swinging 0.8 V and the sink gates' recharge left out.
      - serious
      - X swings from VSS to MF's gate voltage. Series switches keep large gates at their operating voltage.
-     - Wakeup row, with bias, X and ring settle times printed. Met at tt and ff (1.72 us and 1.69 us, signoff sim, schematic) after the reference leg was raised to 13 uA; open at ss (2.18 us), where the sink lines settle last (see the design notes).
+     - Wakeup row, with bias, X and ring settle times printed. Met at tt and ff (1.67 us and 1.64 us, CI run of this change, schematic) after the reference leg was raised to 13 uA; open at ss (2.12 us), where the sink lines settle last (see the design notes).
    * - Nothing could see the two rings pulling into lock, and one sink bias line was shared.
      - moderate
      - Each side has its own bias line nets (PBP, PBN, NBP, NBN), each with its own switch, and no net is shared between the rings but VDD, VSS and PD. The reference diodes behind the lines are shared, because their noise then cancels in the code (see the design notes).
@@ -81,8 +81,8 @@ Second review
    * - Starving devices large enough for the flicker budget load X with about 50 pF and stop acting as current sources once they switch every cycle.
      - serious
      - Each ring has one source per rail, so X drives three devices (MF, the ring's nfet source and its PMOS leg) instead of nine. The sources still stop between ramps of their own polarity, and with the area that the flicker budget needs (w=32 l=16) the ring ran 27% fast and its first period was 40% off. The copies stay at w=8 l=4 until the sources conduct continuously.
-     - Still open. The noise row stands in ``signoff/pending`` at 46 uV to 51 uV (tt, schematic).
+     - Still open. The noise row stands in ``signoff/pending`` at 39.0 uV to 50.3 uV over the three corners and both temperature ends (CI run of this change, schematic).
    * - Ring frequency falls below 8 MHz at ff, -40 C, 1.98 V, a combination that no signed-off corner runs.
      - moderate
      - The centre frequency is raised to about 19.3 MHz at tt (tuning bench, mid level), with the span unchanged in proportion.
-     - One run of the tuning bench at ff, -40 C, 1.98 V outside the sign-off (signoff sim, schematic) gives 9.7 MHz at the lowest and a span of 17.5 MHz. No row runs this crossing yet; the crossed corners stand in ``signoff/pending``.
+     - One run of the tuning bench at ff, -40 C, 1.98 V outside the sign-off (signoff sim, schematic) gives 9.5 MHz at the lowest and a span of 17.5 MHz. No row runs this crossing yet; the crossed corners stand in ``signoff/pending``.

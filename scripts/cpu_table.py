@@ -2,8 +2,10 @@
 """CPU time of each bench in a sign-off run, from ngspice's own count
 
 Every bench deck ends with `rusage time`, which prints the CPU time (user and
-system) of its ngspice process as "Total analysis time (seconds) = N". This
-script reads every run.log under a sign-off folder and sums them per bench.
+system) that its ngspice process spent in analyses as "Total analysis time
+(seconds) = N"; loading the netlist and the models (a few seconds a run) is
+not in it. This script reads every run.log under a sign-off folder and sums
+them per bench.
 A run whose log lacks the line is reported, and the script then exits 1.
 """
 import argparse
@@ -48,7 +50,7 @@ def main(argv=None):
         return 1
     missing = 0
     total = 0.0
-    print("| Bench | Runs | CPU time, all runs (s) | Longest run (s) |")
+    print("| Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |")
     print("|---|---|---|---|")
     for (group, bench), times in sorted(runs.items()):
         known = [t for t in times if t is not None]

@@ -10,11 +10,43 @@ meerkat-phase is an open-loop VCO delta-sigma ADC hard macro for SKY130. It digi
  IBIAS, PD ─► mkp_bias ─► PBP, PBN, NBP, NBN           CLK, PD ─► mkp_clkdrv ┘
 ```
 
-This release is a first cut at the typical corner. Every row of the specification runs, the whole circuit does its job at tt, and the rows that are not met yet stand in `signoff/pending` with their reasons.
+This release is a first cut at the typical corner. Every row of the specification that has its parts runs, the whole circuit does its job at tt, and the rows that are not met yet stand in `signoff/pending` with their reasons. `signoff run` therefore ends with SIGNOFF OPEN, not SIGNOFF PASS: this macro is not signed off.
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads) in the run named in each row. RESULTS_TABLE
+Figures come from the schematic (transistors with junction areas and estimated wire loads) in one run: `.ci/run` on a clean clone of commit 3e09fe7 on 2026-12-20, which ran `signoff run signoff/adc.toml` whole (last line SIGNOFF OPEN). No figure here comes from a model or an extracted layout; none is drawn yet. Corners are those of the specification: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low).
+
+| Row | Limit | Figure (worst) | Where | Range over the runs | Status | Source |
+|---|---|---|---|---|---|---|
+| noise | at most 20 uV | 50.3 uV | tt, -40 C | 39.0 to 50.3 uV over three corners and two temperatures | missed, pending | schematic |
+| noise_stretch | at most 12 uV | 50.3 uV | tt, -40 C | as noise | missed (stretch) | schematic |
+| fmin | at least 8 MHz | no value at ss, 1.62 V (the slow ring stops near full scale) | ss, 1.62 V | 11.4 to 13.6 MHz in the other five runs | not measured, pending | schematic |
+| fmax | at most 36 MHz | no value at ss, 1.62 V | ss, 1.62 V | 24.2 to 25.9 MHz in the other five runs | not measured, pending | schematic |
+| span | at least 12 MHz | 11.85 MHz, and no value at ss, 1.62 V | ff, 1.98 V | 11.85 to 14.36 MHz in the other five runs | missed, pending | schematic |
+| wakeup | at most 2 us | 2.12 us | ss | 1.64 us (ff), 1.67 us (tt) | missed at ss, pending | schematic |
+| sleep | at most 1 uA | 4.22 uA | ff, 105 C | 0.10 uA (ss), 0.70 uA (tt) | missed at ff, pending | schematic |
+| active | at most 320 uA | 278.0 uA | tt | | met | schematic |
+| stability | at least 60 deg | 64.8 deg | ss | 64.8 to 83.7 deg | met | schematic |
+| function_typical | at most 0 | 0 | tt | | met | schematic |
+| function | at most 0 | 0 | tt, ss, ff | 0 at every corner | met | schematic |
+| function_mismatch | at most 0 | 0 | tt, 5 samples | 0 in every sample | met | schematic |
+| sndr | at least 60 dB | none | | | not built, pending | model not built |
+| sndr_stretch | at least 66 dB | none | | | not built | model not built |
+| sndr_mismatch | at least 60 dB | none | | | not built, pending | model not built |
+| agreement | at most 2 % | none | | | not built, pending | model not built |
+| ideal_slope | 19 to 21 dB | none | | | not built, pending | model not built |
+| ideal_floor | at most 1 dB | none | | | not built, pending | model not built |
+| logic_bench | at most 0 | none | | | not built, pending | logic bench not built |
+| logic_reset | at most 0 | none | | | not built, pending | logic bench not built |
+| setup_slack | at least 0 ns | none | | | not built, pending | flow not built |
+| hold_slack | at least 0 ns | none | | | not built, pending | flow not built |
+| route | at most 0 | none | | | not built, pending | flow not built |
+
+The planted fault `reference_switch_left_out` could not be judged in this run: the sleep row already fails at ff without it, so it stands in `signoff/pending` until the sleep row passes at every corner.
+
+In the same run the noise bench names MF (28.0 uV each side, input-referred, at tt and -40 C), the replica of the ring's nfet source feeding the PMOS leg (13.5 uV) and the ring's nfet source (12.9 uV) as the largest contributors, and the tuning bench puts the rings between 11.4 MHz and 25.9 MHz over -FS to +FS at tt.
+
+Other figures, from single benches run with `signoff sim` outside the sign-off (schematic): one tuning run at ff, -40 C, 1.98 V, on the CI run's netlist before the junction areas of the PREF diode were corrected, gives 9.5 MHz at the lowest and a span of 17.5 MHz; the sampler bench, run in the previous session on the same sampler and clock driver, puts the worst clock-to-Q at 9.6 ns at tt and the flip of a rising tap 215 ps after CK (95 ps for a falling one). The ring and sampler benches are not run by `signoff run`, because no locked row reads them.
 
 ## Getting started
 
@@ -87,4 +119,19 @@ A sample is bad when either ring's code differs by two states or more from that 
 
 ## CPU time
 
-CPU_TABLE
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). These are the figures printed by the CI run named under Results (`.ci/run` on a clean clone of commit 3e09fe7, 8 cores, one thread a run). The whole `signoff run` took 49 min 27 s of wall time and 264 min 54 s of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts.
+
+| Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
+|---|---|---|---|
+| noise | 6 (three corners, two temperatures) | 0.4 | 0.1 |
+| loop | 3 | 0.4 | 0.1 |
+| tuning | 6 (three corners, two supplies) | 5088 | 883 |
+| wakeup | 3 | 1805 | 633 |
+| sleep | 3 (105 C) | 95 | 34 |
+| sleep with the planted fault | 3 | 76 | 26 |
+| active | 1 (tt) | 506 | 506 |
+| steps | 8 (three corners and five mismatch samples at tt) | 6503 | 845 |
+| sine | 1 (tt) | 2119 | 2119 |
+| all | 34 | 16193 | |
+
+The ring and sampler benches are not part of the sign-off run; the sampler bench takes about 8 minutes a corner.
