@@ -134,4 +134,6 @@ Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspic
 | sine | 1 (tt) | 2119 | 2119 |
 | all | 34 | 16193 | |
 
+A second CI run, on the following commit (documents only), gave the same figures in 55 min 11 s of wall time and 19421 s of analysis CPU time in all (steps 8637 s, tuning 5520 s, sine 2432 s), so these times vary by about a fifth from run to run on this machine.
+
 The ring and sampler benches are not part of the sign-off run; the sampler bench takes about 8 minutes a corner.
