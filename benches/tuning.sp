@@ -1,6 +1,6 @@
 * whole-circuit tuning at -FS, 0 and +FS
 * The first level lasts 4 us, because the macro wakes from power-down at
-* 51 ns and needs about 3 us at ss to settle (wakeup bench).
+* 51 ns and needed up to 3 us to settle in the first cut (wakeup bench).
 .include spice/mkp_vco.sp
 .include spice/mkp_sampler.sp
 .include spice/mkp_adc.sp
