@@ -1,52 +1,14 @@
 * whole-circuit power-down current
-.include spice/mkp_vco.sp
-.include spice/mkp_sampler.sp
-.include spice/mkp_adc.sp
+.include benches/harness.sp
 
 .param fs=40e6 vcm=0.6 vid=0
 
-* Supply and sense
-vdd vdd 0 {vdd}
-vsense_vdd vdd vdd_macro 0
+* power-down held, clock running
+vpd pd_source 0 {vdd}
 
-* Reference current from a PMOS source on VDD
-iref ref 0 10u
-xref_diode ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_out ibias_source ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vsense_ib ibias_source ibias 0
-
-* Inputs through 10 kOhm
+* inputs at zero
 vinp inp_source 0 {vcm+vid/2}
 vinn inn_source 0 {vcm-vid/2}
-rinp inp_source inp 10k
-rinn inn_source inn 10k
-
-* Clock and power-down through their drivers
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fs-100p} {1/fs})
-rclk clk_source clk 200
-vpd pd_source 0 {vdd}
-rpd pd_source pd 1k
-
-xadc vdd_macro 0 inp inn clk ibias pd qp0 qp1 qp2 qp3 qp4 qp5 qp6 qn0 qn1 qn2 qn3 qn4 qn5 qn6 mkp_adc
-
-* Logic input loads
-cqp0 qp0 0 5f
-cqp1 qp1 0 5f
-cqp2 qp2 0 5f
-cqp3 qp3 0 5f
-cqp4 qp4 0 5f
-cqp5 qp5 0 5f
-cqp6 qp6 0 5f
-cqn0 qn0 0 5f
-cqn1 qn1 0 5f
-cqn2 qn2 0 5f
-cqn3 qn3 0 5f
-cqn4 qn4 0 5f
-cqn5 qn5 0 5f
-cqn6 qn6 0 5f
-
-* KLU is about a third faster on the whole macro
-.options klu
 
 .control
 save vsense_vdd#branch vsense_ib#branch
