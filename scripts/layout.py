@@ -1,0 +1,591 @@
+# meerkat-phase core layout
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS layers of the kit
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+MET3_TEXT = (70, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LVTN = (125, 44)
+
+GRID = 0.005
+
+# Placement pitches
+TRACK = 0.4          # met2 track width
+TRACK_PITCH = 0.8
+TRACK_GAP = 0.6      # from diffusion or resistor head to the first track
+BUS = 0.4            # met3 bus width
+BUS_PITCH = 0.9
+ROW_GAP = 1.2
+TAP_GAP = 0.4        # diffusion to tap stripe
+WELL_MARGIN = 0.3
+RES_SPACE = 0.48     # between resistor segments
+RES_TAP_GAP = 0.6
+RES_HEAD = 2.08      # poly beyond the resistor body: contact slot and enclosure
+SEGMENT_TARGET = 12.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def snap_down(value):
+    return math.floor(value / GRID + 1e-6) * GRID
+
+
+# Schematic devices
+def read_devices(cell):
+    """Instances of the cell's subcircuit by name, with their nets and sizes"""
+    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    devices = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        positional = [w for w in words[1:] if "=" not in w]
+        model = positional[-1]
+        nets = positional[:-1]
+        device = {"model": model.replace("sky130_fd_pr__", ""), "nets": nets}
+        for key in ("w", "l", "nf"):
+            if key in params:
+                device[key] = float(params[key])
+        device.setdefault("nf", 1)
+        if len(nets) == 4:
+            device.update(d=nets[0], g=nets[1], s=nets[2], b=nets[3])
+        devices[words[0].upper()] = device
+    return devices
+
+
+class Shapes:
+    """A cell under construction, with rectangles on kit layers"""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 > 1e-6 and y1 - y0 > 1e-6:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Centred array of square cuts inside the box"""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = x0 + snap_down((x1 - x0 - (nx - 1) * pitch - size) / 2)
+        sy = y0 + snap_down((y1 - y0 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = sx + i * pitch
+                y = sy + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def label(self, text, x, y, width, height):
+        self.rect(MET3_PIN, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=MET3_TEXT[0], texttype=MET3_TEXT[1]))
+
+
+class Pin:
+    """A point where a riser leaves a device for its channel"""
+
+    def __init__(self, net, x, y, width=0.26):
+        self.net = net
+        self.x = x
+        self.y = y
+        self.width = width
+
+
+# Contacted stripes
+def diff_contacts(shapes, x, y0, y1, margin=0.1):
+    """Licon, li and mcon column over a source, drain or tap stripe centred on x"""
+    top = y1 - margin
+    bottom = y0 + margin
+    if top - bottom < 0.17:
+        bottom = top = (y0 + y1) / 2
+        bottom -= 0.085
+        top += 0.085
+    shapes.cuts(LICON, 0.17, 0.17, x - 0.085, bottom, x + 0.085, top)
+    li_bottom = bottom - 0.08
+    li_top = top + 0.08
+    shapes.rect(LI, x - 0.085, li_bottom, x + 0.085, li_top)
+    mcon_top = min(li_top, y1 - 0.1)
+    if mcon_top - li_bottom < 0.17:
+        mcon_top = li_bottom + 0.17
+    shapes.cuts(MCON, 0.17, 0.19, x - 0.085, li_bottom, x + 0.085, mcon_top)
+    shapes.rect(MET1, x - 0.13, li_bottom - 0.03, x + 0.13, mcon_top + 0.06)
+    return li_bottom - 0.03
+
+
+def tap_stripe(shapes, x, y0, y1, well):
+    """Substrate or well tap 0.29 wide centred on x"""
+    shapes.rect(TAP, x - 0.145, y0, x + 0.145, y1)
+    shapes.rect(NSDM if well else PSDM, x - 0.27, y0 - 0.125, x + 0.27, y1 + 0.125)
+    return diff_contacts(shapes, x, y0, y1, margin=0.12)
+
+
+# MOS rows
+FLAVOURS = {
+    "nfet_01v8": {"p": False, "lvt": False},
+    "nfet_01v8_lvt": {"p": False, "lvt": True},
+    "pfet_01v8": {"p": True, "lvt": False},
+    "pfet_01v8_lvt": {"p": True, "lvt": True},
+}
+
+
+def finger_nets(device, flip):
+    return (device["d"], device["s"]) if flip else (device["s"], device["d"])
+
+
+def mos_row(name, devices, islands):
+    """One row of MOS fingers with their contacts, taps and gate heads.
+
+    islands is a list of (well net or None, tap net, [(device name, flip), ...]);
+    every finger of a row has one flavour, width and length.
+    """
+    shapes = Shapes(name)
+    first = devices[islands[0][2][0][0]]
+    flavour = FLAVOURS[first["model"]]
+    nf_width = first["w"] / first["fingers"]
+    width = snap(nf_width)
+    length = first["l"]
+    head = max(length, 0.29)
+    pad = max(head + 0.06, 0.35)
+    sd = max(0.29, snap(0.21 + head - length), snap(0.17 + pad - length), snap(0.14 + 0.32 - length))
+    bottom_pins = []
+    top_pins = []
+    gates = []
+    x = 0.0
+    head_top = width + 0.49
+    ring_low = -0.74
+    npc_spans = []
+    ring_high = head_top + 0.3 + 0.29
+    for well, tap_net, fingers in islands:
+        island_x0 = x
+        first_gate = len(gates)
+        attach = tap_stripe(shapes, x + 0.145, ring_low, ring_high, flavour["p"])
+        bottom_pins.append(Pin(tap_net, x + 0.145, attach))
+        x += 0.29 + TAP_GAP
+        diff_start = x
+        diff_x0 = x
+        strip_net = None
+        for device_name, flip in fingers:
+            device = devices[device_name]
+            left, right = finger_nets(device, flip)
+            assert device["l"] == length and snap(device["w"] / device["fingers"]) == width, device_name
+            if strip_net is not None and strip_net != left:
+                # close this diffusion and open another beside it
+                shapes.rect(DIFF, diff_start, 0, x, width)
+                x += 0.27
+                diff_start = x
+                strip_net = None
+            if strip_net is None:
+                attach = diff_contacts(shapes, x + sd / 2, 0, width)
+                bottom_pins.append(Pin(left, x + sd / 2, attach))
+                x += sd
+            gates.append((x, device["g"]))
+            x += length
+            attach = diff_contacts(shapes, x + sd / 2, 0, width)
+            bottom_pins.append(Pin(right, x + sd / 2, attach))
+            strip_net = right
+            x += sd
+        shapes.rect(DIFF, diff_start, 0, x, width)
+        diff_x1 = x
+        npc_spans.append((gates[first_gate][0], gates[-1][0]))
+        implant = PSDM if flavour["p"] else NSDM
+        shapes.rect(implant, diff_x0 - 0.125, -0.125, diff_x1 + 0.125, width + 0.125)
+        if flavour["lvt"]:
+            shapes.rect(LVTN, diff_x0 - 0.18, -0.18, diff_x1 + 0.18, width + 0.18)
+        x += TAP_GAP
+        attach = tap_stripe(shapes, x + 0.145, ring_low, ring_high, flavour["p"])
+        bottom_pins.append(Pin(tap_net, x + 0.145, attach))
+        x += 0.29
+
+        # tap stripes above and below close the ring, in li only so that risers cross them
+        for y0 in (ring_low, ring_high - 0.29):
+            shapes.rect(TAP, island_x0, y0, x, y0 + 0.29)
+            shapes.rect(NSDM if flavour["p"] else PSDM, island_x0 - 0.125, y0 - 0.125, x + 0.125, y0 + 0.415)
+            shapes.cuts(LICON, 0.17, 0.17, island_x0 + 0.6, y0 + 0.06, x - 0.6, y0 + 0.23)
+            shapes.rect(LI, island_x0 + 0.06, y0 + 0.06, x - 0.06, y0 + 0.23)
+        if well:
+            shapes.rect(NWELL, island_x0 - WELL_MARGIN, ring_low - WELL_MARGIN, x + WELL_MARGIN, ring_high + WELL_MARGIN)
+        x += 2 * WELL_MARGIN + 1.4 if well else 0.27
+
+    # gates and their heads
+    for gate_x, net in gates:
+        centre = gate_x + length / 2
+        shapes.rect(POLY, gate_x, -0.13, gate_x + length, width + 0.11)
+        shapes.rect(POLY, centre - head / 2, width + 0.11, centre + head / 2, head_top)
+        # the poly contact keeps 0.235 from p diffusion
+        shapes.cuts(LICON, 0.17, 0.17, centre - head / 2 + 0.06, width + 0.24,
+                    centre + head / 2 - 0.06, width + 0.41)
+        shapes.rect(LI, centre - pad / 2, width + 0.24, centre + pad / 2, width + 0.41)
+        shapes.cuts(MCON, 0.17, 0.19, centre - head / 2 + 0.06, width + 0.24,
+                    centre + head / 2 - 0.06, width + 0.41)
+        shapes.rect(MET1, centre - head / 2, width + 0.21, centre + head / 2, width + 0.44)
+        top_pins.append(Pin(net, centre, width + 0.21, width=0.32))
+    for first_gate, last_gate in npc_spans:
+        shapes.rect(NPC, first_gate + length / 2 - head / 2 - 0.1, width + 0.14,
+                    last_gate + length / 2 + head / 2 + 0.1, head_top + 0.1)
+    return shapes, bottom_pins, top_pins, ring_low, ring_high
+
+
+# Resistor rows
+def res_row(name, devices, segments):
+    """Straight res_high_po segments side by side in one RPM, joined in series by the channels.
+
+    segments is a list of (resistor name, index, nets at its bottom and top end).
+    """
+    shapes = Shapes(name)
+    first = devices[segments[0][0]]
+    width = first["w"]
+    length = segments[0][3]
+    bottom_pins = []
+    top_pins = []
+    x = 0.0
+    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, length + RES_HEAD, False)
+    bottom_pins.append(Pin("VSS", x + 0.145, attach))
+    x += 0.29 + RES_TAP_GAP
+    poly_x0 = x
+    for resistor, bottom_net, top_net, seg_length in segments:
+        assert devices[resistor]["w"] == width and seg_length == length, resistor
+        shapes.rect(POLY, x, -RES_HEAD, x + width, length + RES_HEAD)
+        shapes.rect(POLYRES, x, 0, x + width, length)
+        for y0, y1, pin_list, net, pin_y in ((-RES_HEAD, 0, bottom_pins, bottom_net, -RES_HEAD + 0.03),
+                                             (length, length + RES_HEAD, top_pins, top_net, length + RES_HEAD - 0.03)):
+            slot_y0 = 0 - 2.0 if y1 == 0 else length
+            slots = max(1, int((width - 0.5 + 0.52) / 0.71 + 1e-6))
+            span = slots * 0.19 + (slots - 1) * 0.52
+            sx = x + snap_down((width - span) / 2)
+            for k in range(slots):
+                shapes.rect(LICON, sx + k * 0.71, slot_y0, sx + k * 0.71 + 0.19, slot_y0 + 2.0)
+            li_y0 = y0 if y1 == 0 else y0 - 0.08
+            li_y1 = y1 + 0.08 if y1 == 0 else y1
+            shapes.rect(LI, x, li_y0, x + width, li_y1)
+            met_y0 = y0 + 0.03 if y1 == 0 else y0 - 0.055
+            met_y1 = y1 + 0.055 if y1 == 0 else y1 - 0.03
+            shapes.cuts(MCON, 0.17, 0.19, x + 0.05, met_y0 + 0.06, x + width - 0.05, met_y1 - 0.06)
+            shapes.rect(MET1, x + 0.05, met_y0, x + width - 0.05, met_y1)
+            pin_list.append(Pin(net, x + width / 2, pin_y, width=0.32))
+        x += width + RES_SPACE
+    x -= RES_SPACE
+    poly_x1 = x
+    rpm_x0 = poly_x0 - 0.2
+    rpm_x1 = max(poly_x1 + 0.2, rpm_x0 + 1.27)
+    shapes.rect(RPM, rpm_x0, -RES_HEAD - 0.2, rpm_x1, length + RES_HEAD + 0.2)
+    shapes.rect(NPC, poly_x0 - 0.095, -RES_HEAD - 0.095, poly_x1 + 0.095, length + RES_HEAD + 0.095)
+    shapes.rect(PSDM, rpm_x0 - 0.3, -RES_HEAD - 0.5, rpm_x1 + 0.3, length + RES_HEAD + 0.5)
+    x = rpm_x1 + RES_TAP_GAP - 0.2
+    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, length + RES_HEAD, False)
+    bottom_pins.append(Pin("VSS", x + 0.145, attach))
+    return shapes, bottom_pins, top_pins, -RES_HEAD, length + RES_HEAD
+
+
+def series_segments(devices, pattern, count):
+    """Interleave two resistors, each cut into count equal segments joined in series"""
+    names = sorted(set(pattern))
+    placed = {name: 0 for name in names}
+    segments = []
+    for name in (pattern * count)[: count * len(names)]:
+        device = devices[name]
+        seg_length = snap(device["l"] / count)
+        index = placed[name]
+        placed[name] += 1
+        nodes = [device["nets"][0]] + [f"{name}_{k}" for k in range(1, count)] + [device["nets"][1]]
+        low, high = nodes[index], nodes[index + 1]
+        bottom, top = (low, high) if index % 2 == 0 else (high, low)
+        segments.append((name, bottom, top, seg_length))
+    return segments
+
+
+def segment_count(length):
+    return max(2, 2 * round(length / SEGMENT_TARGET / 2))
+
+
+# Channels of met2 tracks
+def channel(shapes, pins, edge, direction, order):
+    """One met2 track per net, stacked away from edge, with a met1 riser and via from each pin"""
+    nets = [net for net in order if any(p.net == net for p in pins)]
+    nets += sorted({p.net for p in pins} - set(nets), key=lambda n: min(p.x for p in pins if p.net == n))
+    tracks = []
+    for index, net in enumerate(nets):
+        y = edge + direction * (TRACK_GAP + index * TRACK_PITCH)
+        xs = [p.x for p in pins if p.net == net]
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        shapes.rect(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+        for pin in pins:
+            if pin.net != net:
+                continue
+            end = y + direction * 0.16
+            shapes.rect(MET1, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, end)
+            shapes.via1(pin.x, y)
+        tracks.append([net, y, x0, x1])
+    outer = edge + direction * (TRACK_GAP + (len(nets) - 1) * TRACK_PITCH + TRACK / 2) if nets else edge
+    return tracks, outer
+
+
+class Row:
+    """A drawn row with its channels, in its own coordinates"""
+
+    def __init__(self, drawn, bottom_order=(), top_order=()):
+        shapes, bottom_pins, top_pins, y_low, y_high = drawn
+        self.shapes = shapes
+        self.tracks = []
+        tracks, self.y0 = channel(shapes, bottom_pins, y_low, -1, list(bottom_order))
+        self.tracks += tracks
+        tracks, self.y1 = channel(shapes, top_pins, y_high, 1, list(top_order))
+        self.tracks += tracks
+        (self.x0, _), (self.x1, _) = shapes.cell.bounding_box()
+
+
+def pair_fingers(a, b, fingers, rows):
+    """Common-centroid fingers of two devices: ABBA in each row, A and B swapped in every other row"""
+    per_row = fingers // rows
+    pattern = ("ABBA" * per_row)[: 2 * per_row]
+    result = []
+    for row in range(rows):
+        names = {"A": a, "B": b} if row % 2 == 0 else {"A": b, "B": a}
+        result.append([(names[letter], index % 2 == 0) for index, letter in enumerate(pattern)])
+    return result
+
+
+def pair_rows(devices, a, b, fingers_override=None):
+    """Finger count and row count for a matched pair"""
+    device = devices[a]
+    fingers = int(device["nf"])
+    if fingers_override:
+        fingers = fingers_override
+    if fingers % 2:
+        fingers += 1
+    for name in (a, b):
+        devices[name]["fingers"] = fingers
+    finger_width = device["w"] / fingers
+    best = None
+    for rows in (1, 2, 4):
+        if fingers % rows or (rows > 1 and (fingers // rows) < 1):
+            continue
+        row_width = 2 * fingers / rows * (device["l"] + 0.35)
+        height = rows * (finger_width + 6)
+        score = abs(math.log(row_width / height))
+        if best is None or score < best[0]:
+            best = (score, rows)
+    return pair_fingers(a, b, fingers, best[1])
+
+
+def cap_fingers(device):
+    """A gate capacitor cut into near-square fingers"""
+    count = max(int(device["nf"]), round(math.sqrt(device["w"] / device["l"])))
+    return max(2, 2 * math.ceil(count / 2))
+
+
+# Cell assembly
+def assemble(name, rows, left, right, ports):
+    """Stack rows centred on x = 0, join their tracks to met3 buses at the sides, ring the cell with a substrate tap"""
+    shapes = Shapes(name)
+    tracks = []
+    y = 0.0
+    half = 0.0
+    for row in rows:
+        dx = -snap((row.x0 + row.x1) / 2)
+        dy = y - row.y0
+        for polygon in row.shapes.cell.polygons:
+            shapes.cell.add(polygon.copy().translate(dx, dy))
+        for net, ty, tx0, tx1 in row.tracks:
+            tracks.append([net, ty + dy, tx0 + dx, tx1 + dx])
+        half = max(half, (row.x1 - row.x0) / 2)
+        y = dy + row.y1 + ROW_GAP
+    top = y - ROW_GAP
+    half = snap(half + 1.0)
+
+    # buses, innermost first
+    bus_x = {}
+    for side, nets in ((-1, left), (1, right)):
+        for index, net in enumerate(nets):
+            bus_x.setdefault(net, []).append(side * (half + index * BUS_PITCH + BUS / 2))
+    spans = {}
+    for net, ty, tx0, tx1 in tracks:
+        for x in bus_x.get(net, []):
+            if x < 0:
+                shapes.rect(MET2, x - 0.3, ty - TRACK / 2, tx0, ty + TRACK / 2)
+            else:
+                shapes.rect(MET2, tx1, ty - TRACK / 2, x + 0.3, ty + TRACK / 2)
+            shapes.via2(x, ty)
+            spans.setdefault((net, x), []).append(ty)
+    outer = half + max(len(left), len(right)) * BUS_PITCH + 0.6
+    ring_y0 = -1.5
+    ring_y1 = top + 1.5
+    for net, xs in bus_x.items():
+        for x in xs:
+            ys = spans.get((net, x), [])
+            if net == "VSS":
+                ys = ys + [ring_y0 + 0.145, ring_y1 - 0.145]
+            if ys:
+                y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+            else:
+                y0, y1 = 0.0, top
+            shapes.rect(MET3, x - BUS / 2, y0, x + BUS / 2, y1)
+            if net in ports:
+                shapes.label(net, x, (y0 + y1) / 2, BUS, min(2.0, y1 - y0))
+
+    # substrate ring
+    x0, x1 = -outer, outer
+    for rx0, ry0, rx1, ry1 in ((x0, ring_y0, x1, ring_y0 + 0.29), (x0, ring_y1 - 0.29, x1, ring_y1),
+                               (x0, ring_y0, x0 + 0.29, ring_y1), (x1 - 0.29, ring_y0, x1, ring_y1)):
+        shapes.rect(TAP, rx0, ry0, rx1, ry1)
+        shapes.rect(PSDM, rx0 - 0.125, ry0 - 0.125, rx1 + 0.125, ry1 + 0.125)
+        horizontal = rx1 - rx0 > ry1 - ry0
+        cx, cy = (rx0 + rx1) / 2, (ry0 + ry1) / 2
+        if horizontal:
+            shapes.cuts(LICON, 0.17, 0.17, rx0 + 0.6, cy - 0.085, rx1 - 0.6, cy + 0.085)
+            shapes.rect(LI, rx0 + 0.06, cy - 0.085, rx1 - 0.06, cy + 0.085)
+            shapes.cuts(MCON, 0.17, 0.19, rx0 + 0.6, cy - 0.085, rx1 - 0.6, cy + 0.085)
+            shapes.rect(MET1, rx0, cy - 0.2, rx1, cy + 0.2)
+        else:
+            shapes.cuts(LICON, 0.17, 0.17, cx - 0.085, ry0 + 0.6, cx + 0.085, ry1 - 0.6)
+            shapes.rect(LI, cx - 0.085, ry0 + 0.06, cx + 0.085, ry1 - 0.06)
+            shapes.cuts(MCON, 0.17, 0.19, cx - 0.085, ry0 + 0.6, cx + 0.085, ry1 - 0.6)
+            shapes.rect(MET1, cx - 0.2, ry0, cx + 0.2, ry1)
+    for x in bus_x.get("VSS", []):
+        for cy in (ring_y0 + 0.145, ring_y1 - 0.145):
+            shapes.rect(MET2, x - 0.25, cy - 0.25, x + 0.25, cy + 0.25)
+            shapes.via1(x, cy)
+            shapes.via2(x, cy)
+    return shapes.cell
+
+
+# Cells
+def mkp_mirror():
+    devices = read_devices("mkp_mirror")
+    rows = []
+
+    # compensation capacitors
+    if "XMCP" in devices:
+        fingers = cap_fingers(devices["XMCP"])
+        for row in pair_rows(devices, "XMCP", "XMCN", fingers):
+            rows.append(Row(mos_row("caps", devices, [(None, "VSS", row)]), ["VSS"], ["XP", "XN"]))
+
+    # power-down clamps, sharing their source
+    for name in ("XMDP", "XMDN"):
+        devices[name]["fingers"] = 1
+    clamps = [("XMDP", True), ("XMDN", False)]
+    rows.append(Row(mos_row("clamps", devices, [(None, "VSS", clamps)]), ["VSS", "XP", "XN"], ["PD"]))
+
+    # feedback pair
+    for row in pair_rows(devices, "XMFP", "XMFN"):
+        rows.append(Row(mos_row("feedback", devices, [(None, "VSS", row)]), ["VSS", "SP", "SN"], ["XP", "XN"]))
+
+    left = ["XP", "SP", "PD", "VSS"]
+    right = ["XN", "SN", "VDD", "VSS"]
+    return assemble("mkp_mirror", rows, left, right, ["VDD", "VSS", "SP", "SN", "XP", "XN", "PD"])
+
+
+def mkp_gm():
+    devices = read_devices("mkp_gm")
+    rows = []
+
+    # sink degeneration
+    count = segment_count(devices["XRBP"]["l"])
+    segments = series_segments(devices, "XRBP XRBN XRBN XRBP".split(), count)
+    rows.append(Row(res_row("sink_resistors", devices, segments), ["VSS", "BP", "BN"]))
+
+    # sinks
+    for row in pair_rows(devices, "XMBP", "XMBN"):
+        rows.append(Row(mos_row("sinks", devices, [(None, "VSS", row)]), ["VSS", "BP", "BN", "XP", "XN"], ["NBP", "NBN"]))
+
+    # input pair, one well per half, each tied to its source
+    fingers = int(devices["XMPP"]["nf"])
+    fingers += fingers % 2
+    for name in ("XMPP", "XMPN"):
+        devices[name]["fingers"] = fingers
+    half = fingers // 2
+    islands = [
+        ("SP", "SP", [("XMPP", k % 2 == 0) for k in range(half)]),
+        ("SN", "SN", [("XMPN", k % 2 == 0) for k in range(fingers)]),
+        ("SP", "SP", [("XMPP", k % 2 == 0) for k in range(half)]),
+    ]
+    rows.append(Row(mos_row("inputs", devices, islands), ["SP", "SN", "XP", "XN"], ["INP", "INN"]))
+
+    # degeneration between the sources
+    count = segment_count(devices["XRSP"]["l"])
+    segments = series_segments(devices, "XRSP XRSN XRSN XRSP".split(), count)
+    rows.append(Row(res_row("source_resistors", devices, segments), ["VSS", "SP", "SN", "SM"]))
+
+    # tails in one well
+    for row in pair_rows(devices, "XMTP", "XMTN"):
+        rows.append(Row(mos_row("tails", devices, [("VDD", "VDD", row)]), ["VDD", "SP", "SN"], ["PBP", "PBN"]))
+
+    left = ["XP", "SP", "BP", "INP", "NBP", "PBP", "VDD", "VSS"]
+    right = ["XN", "SN", "BN", "INN", "NBN", "PBN", "VDD", "VSS"]
+    return assemble("mkp_gm", rows, left, right,
+                    ["VDD", "VSS", "INP", "INN", "SP", "SN", "XP", "XN", "PBP", "PBN", "NBP", "NBN"])
+
+
+CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the analog core cells")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        cell = CELLS[name]()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        path = out / f"{name}.gds"
+        library.write_gds(path)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"layout: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
+              f"{x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
