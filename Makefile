@@ -20,6 +20,19 @@ tables: build/tables/stage_delay_ff.csv
 build/tables/stage_delay_ff.csv: scripts/tables.py scripts/kit.py
 	$(PYTHON) scripts/tables.py --out build/tables
 
+# Drawn analog cells, from the schematics' sizes
+LAYOUT_CELLS := mkp_mirror mkp_gm
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: scripts/layout.py spice/%.sp build/venv/.gdstk
+	build/venv/bin/python3 scripts/layout.py $*
+
+build/venv/.gdstk:
+	test -x build/venv/bin/python3 || python3 -m venv build/venv
+	build/venv/bin/python3 -c "import gdstk" 2>/dev/null || build/venv/bin/pip install -q --disable-pip-version-check gdstk
+	touch $@
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 

@@ -45,7 +45,6 @@ WELL_MARGIN = 0.3
 RES_SPACE = 0.48     # between resistor segments
 RES_TAP_GAP = 0.6
 RES_HEAD = 2.08      # poly beyond the resistor body: contact slot and enclosure
-SEGMENT_TARGET = 12.0
 
 
 def snap(value):
@@ -276,75 +275,56 @@ def mos_row(name, devices, islands):
 
 
 # Resistor rows
-def res_row(name, devices, segments):
-    """Straight res_high_po segments side by side in one RPM, joined in series by the channels.
+def res_row(name, devices, resistors):
+    """Straight res_high_po bodies side by side in one RPM, bottoms aligned.
 
-    segments is a list of (resistor name, index, nets at its bottom and top end).
+    resistors is a list of (resistor name, net at its bottom end, net at its top end).
+    Every resistor is drawn whole, because each body adds the resistance of its two
+    contact heads: a resistor cut into segments simulates high.
     """
     shapes = Shapes(name)
-    first = devices[segments[0][0]]
-    width = first["w"]
-    length = segments[0][3]
     bottom_pins = []
     top_pins = []
+    tallest = max(devices[n]["l"] for n, _, _ in resistors)
     x = 0.0
-    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, length + RES_HEAD, False)
+    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, tallest + RES_HEAD, False)
     bottom_pins.append(Pin("VSS", x + 0.145, attach))
     x += 0.29 + RES_TAP_GAP
     poly_x0 = x
-    for resistor, bottom_net, top_net, seg_length in segments:
-        assert devices[resistor]["w"] == width and seg_length == length, resistor
+    for resistor, bottom_net, top_net in resistors:
+        width = devices[resistor]["w"]
+        length = snap(devices[resistor]["l"])
         shapes.rect(POLY, x, -RES_HEAD, x + width, length + RES_HEAD)
         shapes.rect(POLYRES, x, 0, x + width, length)
-        for y0, y1, pin_list, net, pin_y in ((-RES_HEAD, 0, bottom_pins, bottom_net, -RES_HEAD + 0.03),
-                                             (length, length + RES_HEAD, top_pins, top_net, length + RES_HEAD - 0.03)):
-            slot_y0 = 0 - 2.0 if y1 == 0 else length
-            slots = max(1, int((width - 0.5 + 0.52) / 0.71 + 1e-6))
-            span = slots * 0.19 + (slots - 1) * 0.52
-            sx = x + snap_down((width - span) / 2)
+        slots = max(1, int((width - 0.5 + 0.52) / 0.71 + 1e-6))
+        span = slots * 0.19 + (slots - 1) * 0.52
+        slot_x = x + snap_down((width - span) / 2)
+
+        # contact heads, slots as the kit draws them
+        for body_end, outer, pins, net in ((0, -RES_HEAD, bottom_pins, bottom_net),
+                                           (length, length + RES_HEAD, top_pins, top_net)):
+            step = 1 if outer > body_end else -1
             for k in range(slots):
-                shapes.rect(LICON, sx + k * 0.71, slot_y0, sx + k * 0.71 + 0.19, slot_y0 + 2.0)
-            li_y0 = y0 if y1 == 0 else y0 - 0.08
-            li_y1 = y1 + 0.08 if y1 == 0 else y1
-            shapes.rect(LI, x, li_y0, x + width, li_y1)
-            met_y0 = y0 + 0.03 if y1 == 0 else y0 - 0.055
-            met_y1 = y1 + 0.055 if y1 == 0 else y1 - 0.03
-            shapes.cuts(MCON, 0.17, 0.19, x + 0.05, met_y0 + 0.06, x + width - 0.05, met_y1 - 0.06)
-            shapes.rect(MET1, x + 0.05, met_y0, x + width - 0.05, met_y1)
-            pin_list.append(Pin(net, x + width / 2, pin_y, width=0.32))
+                shapes.rect(LICON, slot_x + k * 0.71, body_end, slot_x + k * 0.71 + 0.19, body_end + step * 2.0)
+            shapes.rect(LI, x, body_end - step * 0.08, x + width, outer)
+            met_inner = body_end - step * 0.055
+            met_outer = outer - step * 0.03
+            shapes.cuts(MCON, 0.17, 0.19, x + 0.05, min(met_inner, met_outer) + 0.06,
+                        x + width - 0.05, max(met_inner, met_outer) - 0.06)
+            shapes.rect(MET1, x + 0.05, met_inner, x + width - 0.05, met_outer)
+            pins.append(Pin(net, x + width / 2, met_outer, width=0.32))
         x += width + RES_SPACE
     x -= RES_SPACE
     poly_x1 = x
     rpm_x0 = poly_x0 - 0.2
     rpm_x1 = max(poly_x1 + 0.2, rpm_x0 + 1.27)
-    shapes.rect(RPM, rpm_x0, -RES_HEAD - 0.2, rpm_x1, length + RES_HEAD + 0.2)
-    shapes.rect(NPC, poly_x0 - 0.095, -RES_HEAD - 0.095, poly_x1 + 0.095, length + RES_HEAD + 0.095)
-    shapes.rect(PSDM, rpm_x0 - 0.3, -RES_HEAD - 0.5, rpm_x1 + 0.3, length + RES_HEAD + 0.5)
+    shapes.rect(RPM, rpm_x0, -RES_HEAD - 0.2, rpm_x1, tallest + RES_HEAD + 0.2)
+    shapes.rect(NPC, poly_x0 - 0.095, -RES_HEAD - 0.095, poly_x1 + 0.095, tallest + RES_HEAD + 0.095)
+    shapes.rect(PSDM, rpm_x0 - 0.3, -RES_HEAD - 0.5, rpm_x1 + 0.3, tallest + RES_HEAD + 0.5)
     x = rpm_x1 + RES_TAP_GAP - 0.2
-    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, length + RES_HEAD, False)
+    attach = tap_stripe(shapes, x + 0.145, -RES_HEAD, tallest + RES_HEAD, False)
     bottom_pins.append(Pin("VSS", x + 0.145, attach))
-    return shapes, bottom_pins, top_pins, -RES_HEAD, length + RES_HEAD
-
-
-def series_segments(devices, pattern, count):
-    """Interleave two resistors, each cut into count equal segments joined in series"""
-    names = sorted(set(pattern))
-    placed = {name: 0 for name in names}
-    segments = []
-    for name in (pattern * count)[: count * len(names)]:
-        device = devices[name]
-        seg_length = snap(device["l"] / count)
-        index = placed[name]
-        placed[name] += 1
-        nodes = [device["nets"][0]] + [f"{name}_{k}" for k in range(1, count)] + [device["nets"][1]]
-        low, high = nodes[index], nodes[index + 1]
-        bottom, top = (low, high) if index % 2 == 0 else (high, low)
-        segments.append((name, bottom, top, seg_length))
-    return segments
-
-
-def segment_count(length):
-    return max(2, 2 * round(length / SEGMENT_TARGET / 2))
+    return shapes, bottom_pins, top_pins, -RES_HEAD, tallest + RES_HEAD
 
 
 # Channels of met2 tracks
@@ -528,32 +508,24 @@ def mkp_gm():
     devices = read_devices("mkp_gm")
     rows = []
 
-    # sink degeneration
-    count = segment_count(devices["XRBP"]["l"])
-    segments = series_segments(devices, "XRBP XRBN XRBN XRBP".split(), count)
-    rows.append(Row(res_row("sink_resistors", devices, segments), ["VSS", "BP", "BN"]))
-
     # sinks
     for row in pair_rows(devices, "XMBP", "XMBN"):
         rows.append(Row(mos_row("sinks", devices, [(None, "VSS", row)]), ["VSS", "BP", "BN", "XP", "XN"], ["NBP", "NBN"]))
 
-    # input pair, one well per half, each tied to its source
+    # input pair, each half in its own well tied to its source, wells crossed over two rows
     fingers = int(devices["XMPP"]["nf"])
     fingers += fingers % 2
     for name in ("XMPP", "XMPN"):
         devices[name]["fingers"] = fingers
-    half = fingers // 2
-    islands = [
-        ("SP", "SP", [("XMPP", k % 2 == 0) for k in range(half)]),
-        ("SN", "SN", [("XMPN", k % 2 == 0) for k in range(fingers)]),
-        ("SP", "SP", [("XMPP", k % 2 == 0) for k in range(half)]),
-    ]
-    rows.append(Row(mos_row("inputs", devices, islands), ["SP", "SN", "XP", "XN"], ["INP", "INN"]))
+    halves = {side: (net, [(name, k % 2 == 0) for k in range(fingers // 2)])
+              for side, name, net in (("P", "XMPP", "SP"), ("N", "XMPN", "SN"))}
+    for order in ("PN", "NP"):
+        islands = [(halves[side][0], halves[side][0], halves[side][1]) for side in order]
+        rows.append(Row(mos_row("inputs", devices, islands), ["SP", "SN", "XP", "XN"], ["INP", "INN"]))
 
-    # degeneration between the sources
-    count = segment_count(devices["XRSP"]["l"])
-    segments = series_segments(devices, "XRSP XRSN XRSN XRSP".split(), count)
-    rows.append(Row(res_row("source_resistors", devices, segments), ["VSS", "SP", "SN", "SM"]))
+    # sink degeneration outside, source degeneration inside, mirrored about the centre
+    resistors = [("XRBP", "VSS", "BP"), ("XRSP", "SM", "SP"), ("XRSN", "SM", "SN"), ("XRBN", "VSS", "BN")]
+    rows.insert(0, Row(res_row("resistors", devices, resistors), ["VSS", "SM"], ["BP", "SP", "SN", "BN"]))
 
     # tails in one well
     for row in pair_rows(devices, "XMTP", "XMTN"):
