@@ -404,6 +404,15 @@ def cap_fingers(device):
 
 
 # Cell assembly
+SIDES = {"SP": "SN", "XP": "XN", "BP": "BN", "INP": "INN", "PBP": "PBN", "NBP": "NBN", "FP": "FN", "KP": "KN"}
+SIDES.update({n: p for p, n in SIDES.items()})
+
+
+def alternate(nets, index):
+    """Track order of a row, with the two sides exchanged in every other row of a pair"""
+    return [SIDES.get(net, net) for net in nets] if index % 2 else list(nets)
+
+
 def assemble(name, rows, left, right, ports):
     """Stack rows centred on x = 0, join their tracks to met3 buses at the sides, ring the cell with a substrate tap"""
     shapes = Shapes(name)
@@ -436,6 +445,17 @@ def assemble(name, rows, left, right, ports):
                 shapes.rect(MET2, tx1, ty - TRACK / 2, x + 0.3, ty + TRACK / 2)
             shapes.via2(x, ty)
             spans.setdefault((net, x), []).append(ty)
+
+    # join the two buses of a net that no track joins, above the rows
+    strap_y = top + 0.6
+    for net, xs in bus_x.items():
+        if len(xs) == 2 and not any(t[0] == net for t in tracks):
+            shapes.rect(MET2, xs[0] - 0.3, strap_y - TRACK / 2, xs[1] + 0.3, strap_y + TRACK / 2)
+            for x in xs:
+                shapes.via2(x, strap_y)
+                spans.setdefault((net, x), []).append(strap_y)
+            strap_y += TRACK_PITCH
+    top = max(top, strap_y - TRACK_PITCH + TRACK / 2)
     outer = half + max(len(left), len(right)) * BUS_PITCH + 0.6
     ring_y0 = -1.5
     ring_y1 = top + 1.5
@@ -496,11 +516,12 @@ def mkp_mirror():
     rows.append(Row(mos_row("clamps", devices, [(None, "VSS", clamps)]), ["VSS", "XP", "XN"], ["PD"]))
 
     # feedback pair
-    for row in pair_rows(devices, "XMFP", "XMFN"):
-        rows.append(Row(mos_row("feedback", devices, [(None, "VSS", row)]), ["VSS", "SP", "SN"], ["XP", "XN"]))
+    for index, row in enumerate(pair_rows(devices, "XMFP", "XMFN")):
+        rows.append(Row(mos_row("feedback", devices, [(None, "VSS", row)]),
+                        alternate(["VSS", "SP", "SN"], index), alternate(["XP", "XN"], index)))
 
-    left = ["XP", "SP", "PD", "VSS"]
-    right = ["XN", "SN", "VDD", "VSS"]
+    left = ["XP", "SP", "PD", "VDD", "VSS"]
+    right = ["XN", "SN", "PD", "VDD", "VSS"]
     return assemble("mkp_mirror", rows, left, right, ["VDD", "VSS", "SP", "SN", "XP", "XN", "PD"])
 
 
