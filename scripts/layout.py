@@ -182,28 +182,34 @@ def finger_nets(device, flip):
 
 
 def mos_row(name, devices, islands):
-    """One row of MOS fingers with their contacts, taps and gate heads.
+    """One row of MOS fingers with their contacts, tap rings and gate heads.
 
-    islands is a list of (well net or None, tap net, [(device name, flip), ...]);
-    every finger of a row has one flavour, width and length.
+    islands is a list of (well net or None, tap net, [(device name, flip), ...]).
+    Every finger of a row has one flavour; fingers of other widths or lengths get a
+    diffusion of their own, and every gate head sits at the height of the widest.
     """
     shapes = Shapes(name)
-    first = devices[islands[0][2][0][0]]
-    flavour = FLAVOURS[first["model"]]
-    nf_width = first["w"] / first["fingers"]
-    width = snap(nf_width)
-    length = first["l"]
-    head = max(length, 0.29)
-    pad = max(head + 0.06, 0.35)
-    sd = max(0.29, snap(0.21 + head - length), snap(0.17 + pad - length), snap(0.14 + 0.32 - length))
+    flavour = FLAVOURS[devices[islands[0][2][0][0]]["model"]]
+    sizes = {}
+    for _, _, fingers in islands:
+        for device_name, _ in fingers:
+            device = devices[device_name]
+            assert FLAVOURS[device["model"]] == flavour, device_name
+            sizes[device_name] = (snap(device["w"] / device["fingers"]), device["l"])
+    tallest = max(w for w, _ in sizes.values())
+    sd = 0.29
+    for _, length in sizes.values():
+        head = max(length, 0.29)
+        pad = max(head + 0.06, 0.35)
+        sd = max(sd, snap(0.21 + head - length), snap(0.17 + pad - length), snap(0.14 + 0.32 - length))
+    head_top = tallest + 0.49
+    ring_low = -0.74
+    ring_high = head_top + 0.3 + 0.29
     bottom_pins = []
     top_pins = []
     gates = []
-    x = 0.0
-    head_top = width + 0.49
-    ring_low = -0.74
     npc_spans = []
-    ring_high = head_top + 0.3 + 0.29
+    x = 0.0
     for well, tap_net, fingers in islands:
         island_x0 = x
         first_gate = len(gates)
@@ -212,34 +218,34 @@ def mos_row(name, devices, islands):
         x += 0.29 + TAP_GAP
         diff_start = x
         diff_x0 = x
-        strip_net = None
+        strip = None
         for device_name, flip in fingers:
             device = devices[device_name]
+            width, length = sizes[device_name]
             left, right = finger_nets(device, flip)
-            assert device["l"] == length and snap(device["w"] / device["fingers"]) == width, device_name
-            if strip_net is not None and strip_net != left:
+            if strip is not None and strip != (left, width):
                 # close this diffusion and open another beside it
-                shapes.rect(DIFF, diff_start, 0, x, width)
+                shapes.rect(DIFF, diff_start, 0, x, strip[1])
                 x += 0.27
                 diff_start = x
-                strip_net = None
-            if strip_net is None:
+                strip = None
+            if strip is None:
                 attach = diff_contacts(shapes, x + sd / 2, 0, width)
                 bottom_pins.append(Pin(left, x + sd / 2, attach))
                 x += sd
-            gates.append((x, device["g"]))
+            gates.append((x, length, device["g"]))
             x += length
             attach = diff_contacts(shapes, x + sd / 2, 0, width)
             bottom_pins.append(Pin(right, x + sd / 2, attach))
-            strip_net = right
+            strip = (right, width)
             x += sd
-        shapes.rect(DIFF, diff_start, 0, x, width)
+        shapes.rect(DIFF, diff_start, 0, x, strip[1])
         diff_x1 = x
-        npc_spans.append((gates[first_gate][0], gates[-1][0]))
+        npc_spans.append((gates[first_gate], gates[-1]))
         implant = PSDM if flavour["p"] else NSDM
-        shapes.rect(implant, diff_x0 - 0.125, -0.125, diff_x1 + 0.125, width + 0.125)
+        shapes.rect(implant, diff_x0 - 0.125, -0.125, diff_x1 + 0.125, tallest + 0.125)
         if flavour["lvt"]:
-            shapes.rect(LVTN, diff_x0 - 0.18, -0.18, diff_x1 + 0.18, width + 0.18)
+            shapes.rect(LVTN, diff_x0 - 0.18, -0.18, diff_x1 + 0.18, tallest + 0.18)
         x += TAP_GAP
         attach = tap_stripe(shapes, x + 0.145, ring_low, ring_high, flavour["p"])
         bottom_pins.append(Pin(tap_net, x + 0.145, attach))
@@ -256,21 +262,24 @@ def mos_row(name, devices, islands):
         x += 2 * WELL_MARGIN + 1.4 if well else 0.27
 
     # gates and their heads
-    for gate_x, net in gates:
+    for gate_x, length, net in gates:
         centre = gate_x + length / 2
-        shapes.rect(POLY, gate_x, -0.13, gate_x + length, width + 0.11)
-        shapes.rect(POLY, centre - head / 2, width + 0.11, centre + head / 2, head_top)
+        head = max(length, 0.29)
+        pad = max(head + 0.06, 0.35)
+        shapes.rect(POLY, gate_x, -0.13, gate_x + length, tallest + 0.11)
+        shapes.rect(POLY, centre - head / 2, tallest + 0.11, centre + head / 2, head_top)
+
         # the poly contact keeps 0.235 from p diffusion
-        shapes.cuts(LICON, 0.17, 0.17, centre - head / 2 + 0.06, width + 0.24,
-                    centre + head / 2 - 0.06, width + 0.41)
-        shapes.rect(LI, centre - pad / 2, width + 0.24, centre + pad / 2, width + 0.41)
-        shapes.cuts(MCON, 0.17, 0.19, centre - head / 2 + 0.06, width + 0.24,
-                    centre + head / 2 - 0.06, width + 0.41)
-        shapes.rect(MET1, centre - head / 2, width + 0.21, centre + head / 2, width + 0.44)
-        top_pins.append(Pin(net, centre, width + 0.21, width=0.32))
-    for first_gate, last_gate in npc_spans:
-        shapes.rect(NPC, first_gate + length / 2 - head / 2 - 0.1, width + 0.14,
-                    last_gate + length / 2 + head / 2 + 0.1, head_top + 0.1)
+        shapes.cuts(LICON, 0.17, 0.17, centre - head / 2 + 0.06, tallest + 0.24,
+                    centre + head / 2 - 0.06, tallest + 0.41)
+        shapes.rect(LI, centre - pad / 2, tallest + 0.24, centre + pad / 2, tallest + 0.41)
+        shapes.cuts(MCON, 0.17, 0.19, centre - head / 2 + 0.06, tallest + 0.24,
+                    centre + head / 2 - 0.06, tallest + 0.41)
+        shapes.rect(MET1, centre - head / 2, tallest + 0.21, centre + head / 2, tallest + 0.44)
+        top_pins.append(Pin(net, centre, tallest + 0.21, width=0.32))
+    for (first_x, first_length, _), (last_x, last_length, _) in npc_spans:
+        shapes.rect(NPC, first_x + first_length / 2 - max(first_length, 0.29) / 2 - 0.1, tallest + 0.14,
+                    last_x + last_length / 2 + max(last_length, 0.29) / 2 + 0.1, head_top + 0.1)
     return shapes, bottom_pins, top_pins, ring_low, ring_high
 
 
