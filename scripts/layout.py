@@ -475,8 +475,10 @@ def assemble(name, rows, left, right, ports):
                 ys = ys + [ring_y0 + 0.145, ring_y1 - 0.145]
             if ys:
                 y0, y1 = min(ys) - 0.3, max(ys) + 0.3
-            else:
+            elif net in ports:
                 y0, y1 = 0.0, top
+            else:
+                continue
             shapes.rect(MET3, x - BUS / 2, y0, x + BUS / 2, y1)
             if net in ports:
                 shapes.label(net, x, (y0 + y1) / 2, BUS, min(2.0, y1 - y0))
@@ -538,9 +540,22 @@ def mkp_gm():
     devices = read_devices("mkp_gm")
     rows = []
 
+    # sink feet, two series switches a side
+    if "XMKP" in devices:
+        for name in ("XMKP", "XMKQ", "XMKN", "XMKM"):
+            devices[name]["fingers"] = 1
+        feet = [("XMKP", True), ("XMKQ", True), ("XMKM", False), ("XMKN", False)]
+        rows.append(Row(mos_row("feet", devices, [(None, "VSS", feet)]), ["VSS", "FP", "FN"], ["VDD"]))
+
+    # sink degeneration outside, source degeneration inside, mirrored about the centre
+    resistors = [(name, devices[name]["nets"][1], devices[name]["nets"][0])
+                 for name in ("XRBP", "XRSP", "XRSN", "XRBN")]
+    rows.append(Row(res_row("resistors", devices, resistors), ["VSS", "SM", "FP", "FN"], ["BP", "SP", "SN", "BN"]))
+
     # sinks
-    for row in pair_rows(devices, "XMBP", "XMBN"):
-        rows.append(Row(mos_row("sinks", devices, [(None, "VSS", row)]), ["VSS", "BP", "BN", "XP", "XN"], ["NBP", "NBN"]))
+    for index, row in enumerate(pair_rows(devices, "XMBP", "XMBN")):
+        rows.append(Row(mos_row("sinks", devices, [(None, "VSS", row)]),
+                        alternate(["VSS", "BP", "BN", "XP", "XN"], index), alternate(["NBP", "NBN"], index)))
 
     # input pair, each half in its own well tied to its source, wells crossed over two rows
     fingers = int(devices["XMPP"]["nf"])
@@ -549,20 +564,18 @@ def mkp_gm():
         devices[name]["fingers"] = fingers
     halves = {side: (net, [(name, k % 2 == 0) for k in range(fingers // 2)])
               for side, name, net in (("P", "XMPP", "SP"), ("N", "XMPN", "SN"))}
-    for order in ("PN", "NP"):
+    for index, order in enumerate(("PN", "NP")):
         islands = [(halves[side][0], halves[side][0], halves[side][1]) for side in order]
-        rows.append(Row(mos_row("inputs", devices, islands), ["SP", "SN", "XP", "XN"], ["INP", "INN"]))
-
-    # sink degeneration outside, source degeneration inside, mirrored about the centre
-    resistors = [("XRBP", "VSS", "BP"), ("XRSP", "SM", "SP"), ("XRSN", "SM", "SN"), ("XRBN", "VSS", "BN")]
-    rows.insert(0, Row(res_row("resistors", devices, resistors), ["VSS", "SM"], ["BP", "SP", "SN", "BN"]))
+        rows.append(Row(mos_row("inputs", devices, islands),
+                        alternate(["SP", "SN", "XP", "XN"], index), alternate(["INP", "INN"], index)))
 
     # tails in one well
-    for row in pair_rows(devices, "XMTP", "XMTN"):
-        rows.append(Row(mos_row("tails", devices, [("VDD", "VDD", row)]), ["VDD", "SP", "SN"], ["PBP", "PBN"]))
+    for index, row in enumerate(pair_rows(devices, "XMTP", "XMTN")):
+        rows.append(Row(mos_row("tails", devices, [("VDD", "VDD", row)]),
+                        alternate(["VDD", "SP", "SN"], index), alternate(["PBP", "PBN"], index)))
 
-    left = ["XP", "SP", "BP", "INP", "NBP", "PBP", "VDD", "VSS"]
-    right = ["XN", "SN", "BN", "INN", "NBN", "PBN", "VDD", "VSS"]
+    left = ["XP", "SP", "BP", "FP", "INP", "NBP", "PBP", "VDD", "VSS"]
+    right = ["XN", "SN", "BN", "FN", "INN", "NBN", "PBN", "VDD", "VSS"]
     return assemble("mkp_gm", rows, left, right,
                     ["VDD", "VSS", "INP", "INN", "SP", "SN", "XP", "XN", "PBP", "PBN", "NBP", "NBN"])
 
