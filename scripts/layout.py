@@ -185,8 +185,9 @@ def mos_row(name, devices, islands):
     """One row of MOS fingers with their contacts, tap rings and gate heads.
 
     islands is a list of (well net or None, tap net, [(device name, flip), ...]).
-    Every finger of a row has one flavour; fingers of other widths or lengths get a
-    diffusion of their own, and every gate head sits at the height of the widest.
+    Every finger of a row has one polarity; fingers of another width, length or
+    threshold get a diffusion of their own, and every gate head sits at the height
+    of the widest.
     """
     shapes = Shapes(name)
     flavour = FLAVOURS[devices[islands[0][2][0][0]]["model"]]
@@ -194,7 +195,7 @@ def mos_row(name, devices, islands):
     for _, _, fingers in islands:
         for device_name, _ in fingers:
             device = devices[device_name]
-            assert FLAVOURS[device["model"]] == flavour, device_name
+            assert FLAVOURS[device["model"]]["p"] == flavour["p"], device_name
             sizes[device_name] = (snap(device["w"] / device["fingers"]), device["l"])
     tallest = max(w for w, _ in sizes.values())
     sd = 0.29
@@ -219,14 +220,17 @@ def mos_row(name, devices, islands):
         diff_start = x
         diff_x0 = x
         strip = None
+        pieces = []
         for device_name, flip in fingers:
             device = devices[device_name]
             width, length = sizes[device_name]
+            lvt = FLAVOURS[device["model"]]["lvt"]
             left, right = finger_nets(device, flip)
-            if strip is not None and strip != (left, width):
-                # close this diffusion and open another beside it
+            if strip is not None and strip != (left, width, lvt):
+                # close this diffusion and open another beside it, further off across an lvt edge
                 shapes.rect(DIFF, diff_start, 0, x, strip[1])
-                x += 0.27
+                pieces.append((diff_start, x, strip[2]))
+                x += 0.27 if strip[2] == lvt else 0.6
                 diff_start = x
                 strip = None
             if strip is None:
@@ -237,15 +241,25 @@ def mos_row(name, devices, islands):
             x += length
             attach = diff_contacts(shapes, x + sd / 2, 0, width)
             bottom_pins.append(Pin(right, x + sd / 2, attach))
-            strip = (right, width)
+            strip = (right, width, lvt)
             x += sd
         shapes.rect(DIFF, diff_start, 0, x, strip[1])
+        pieces.append((diff_start, x, strip[2]))
         diff_x1 = x
         npc_spans.append((gates[first_gate], gates[-1]))
         implant = PSDM if flavour["p"] else NSDM
         shapes.rect(implant, diff_x0 - 0.125, -0.125, diff_x1 + 0.125, tallest + 0.125)
-        if flavour["lvt"]:
-            shapes.rect(LVTN, diff_x0 - 0.18, -0.18, diff_x1 + 0.18, tallest + 0.18)
+
+        # one lvt implant over each run of lvt diffusions
+        runs = []
+        for piece_x0, piece_x1, lvt in pieces:
+            if lvt and runs and runs[-1][2]:
+                runs[-1][1] = piece_x1
+            else:
+                runs.append([piece_x0, piece_x1, lvt])
+        for run_x0, run_x1, lvt in runs:
+            if lvt:
+                shapes.rect(LVTN, run_x0 - 0.18, -0.18, run_x1 + 0.18, tallest + 0.18)
         x += TAP_GAP
         attach = tap_stripe(shapes, x + 0.145, ring_low, ring_high, flavour["p"])
         bottom_pins.append(Pin(tap_net, x + 0.145, attach))
