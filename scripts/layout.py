@@ -351,12 +351,18 @@ def res_row(name, devices, resistors):
 
 
 # Channels of met2 tracks
-def channel(shapes, pins, edge, direction, order):
-    """One met2 track per net, stacked away from edge, with a met1 riser and via from each pin"""
-    nets = [net for net in order if any(p.net == net for p in pins)]
+def channel(shapes, pins, edge, direction, order, reserve=False):
+    """One met2 track per net, stacked away from edge, with a met1 riser and via from each pin.
+
+    With reserve, every net of order keeps its place whether or not it has pins here,
+    so that the tracks of like cells placed side by side line up.
+    """
+    nets = [net for net in order if reserve or any(p.net == net for p in pins)]
     nets += sorted({p.net for p in pins} - set(nets), key=lambda n: min(p.x for p in pins if p.net == n))
     tracks = []
     for index, net in enumerate(nets):
+        if not any(p.net == net for p in pins):
+            continue
         y = edge + direction * (TRACK_GAP + index * TRACK_PITCH)
         xs = [p.x for p in pins if p.net == net]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
@@ -375,13 +381,14 @@ def channel(shapes, pins, edge, direction, order):
 class Row:
     """A drawn row with its channels, in its own coordinates"""
 
-    def __init__(self, drawn, bottom_order=(), top_order=()):
+    def __init__(self, drawn, bottom_order=(), top_order=(), reserve=False):
         shapes, bottom_pins, top_pins, y_low, y_high = drawn
         self.shapes = shapes
         self.tracks = []
-        tracks, self.y0 = channel(shapes, bottom_pins, y_low, -1, list(bottom_order))
+        self.ports = []
+        tracks, self.y0 = channel(shapes, bottom_pins, y_low, -1, list(bottom_order), reserve)
         self.tracks += tracks
-        tracks, self.y1 = channel(shapes, top_pins, y_high, 1, list(top_order))
+        tracks, self.y1 = channel(shapes, top_pins, y_high, 1, list(top_order), reserve)
         self.tracks += tracks
         (self.x0, _), (self.x1, _) = shapes.cell.bounding_box()
 
@@ -440,6 +447,7 @@ def assemble(name, rows, left, right, ports):
     """Stack rows centred on x = 0, join their tracks to met3 buses at the sides, ring the cell with a substrate tap"""
     shapes = Shapes(name)
     tracks = []
+    top_ports = []
     y = 0.0
     half = 0.0
     for row in rows:
@@ -449,6 +457,8 @@ def assemble(name, rows, left, right, ports):
             shapes.cell.add(polygon.copy().translate(dx, dy))
         for net, ty, tx0, tx1 in row.tracks:
             tracks.append([net, ty + dy, tx0 + dx, tx1 + dx])
+        for net, px, py in row.ports:
+            top_ports.append((net, px + dx, py + dy))
         half = max(half, (row.x1 - row.x0) / 2)
         y = dy + row.y1 + ROW_GAP
     top = y - ROW_GAP
@@ -496,6 +506,11 @@ def assemble(name, rows, left, right, ports):
             shapes.rect(MET3, x - BUS / 2, y0, x + BUS / 2, y1)
             if net in ports:
                 shapes.label(net, x, (y0 + y1) / 2, BUS, min(2.0, y1 - y0))
+
+    # straps of the top row's ports run on to the top edge
+    for net, px, py in top_ports:
+        shapes.rect(MET3, px - BUS / 2, py, px + BUS / 2, ring_y1)
+        shapes.label(net, px, ring_y1 - 1.0, BUS, 2.0)
 
     # substrate ring
     x0, x1 = -outer, outer
@@ -594,7 +609,202 @@ def mkp_gm():
                     ["VDD", "VSS", "INP", "INN", "SP", "SN", "XP", "XN", "PBP", "PBN", "NBP", "NBN"])
 
 
-CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm}
+# Ring
+STAGES = 7
+
+
+def stage_net(net, k):
+    """A stage's net under the name that every stage gives it"""
+    match = re.fullmatch(r"([A-Z]+)(\d)", net)
+    if match and int(match[2]) == k:
+        return match[1]
+    if match and int(match[2]) == (k - 1) % STAGES:
+        return match[1] + "IN"
+    return net
+
+
+def chain(devices, names):
+    """Order single-finger devices so that neighbours share a strip where they can"""
+    def key(name):
+        device = devices[name]
+        return snap(device["w"] / device["fingers"]), FLAVOURS[device["model"]]["lvt"]
+
+    remaining = list(names)
+    sequence = []
+    right = None
+    while remaining:
+        pick = None
+        for name in remaining:
+            device = devices[name]
+            if right is not None and key(name) == right[1]:
+                if device["s"] == right[0]:
+                    pick = (name, False)
+                elif device["d"] == right[0]:
+                    pick = (name, True)
+            if pick:
+                break
+        if pick is None:
+            # open with the end that no other device can continue from
+            name = remaining[0]
+            others = [n for n in remaining if n != name]
+            shared = {net for n in others for net in (devices[n]["s"], devices[n]["d"])}
+            pick = (name, devices[name]["s"] in shared and devices[name]["d"] not in shared)
+        sequence.append(pick)
+        remaining.remove(pick[0])
+        right = (finger_nets(devices[pick[0]], pick[1])[1], key(pick[0]))
+    return sequence
+
+
+class Composite:
+    """Cells drawn side by side as one row of the assembly"""
+
+    def __init__(self, name):
+        self.shapes = Shapes(name)
+        self.tracks = []
+        self.ports = []
+
+    def place(self, row, dx, dy):
+        for polygon in row.shapes.cell.polygons:
+            self.shapes.cell.add(polygon.copy().translate(dx, dy))
+        moved = [[net, ty + dy, tx0 + dx, tx1 + dx] for net, ty, tx0, tx1 in row.tracks]
+        self.tracks += moved
+        return moved
+
+    def strap(self, net, x, tracks, y0=None, y1=None):
+        """A met3 strap at x down to every track of net, each track stretched to reach it"""
+        ys = []
+        for track in tracks:
+            if track[0] != net:
+                continue
+            track_y = track[1]
+            if x - 0.3 < track[2] or x + 0.3 > track[3]:
+                self.shapes.rect(MET2, min(x - 0.3, track[2]), track_y - TRACK / 2,
+                                 max(x + 0.3, track[3]), track_y + TRACK / 2)
+            self.shapes.via2(x, track_y)
+            ys.append(track_y)
+        low = min(ys + ([y0] if y0 is not None else [])) - 0.3
+        high = max(ys + ([y1] if y1 is not None else [])) + 0.3
+        self.shapes.rect(MET3, x - BUS / 2, low, x + BUS / 2, high)
+        return low, high
+
+    def finish(self):
+        (self.x0, self.y0), (self.x1, self.y1) = self.shapes.cell.bounding_box()
+
+
+def ring_stages(devices):
+    """Seven like stages side by side, nfet row under pfet row, taps on straps in stage order"""
+    members = [sorted((n for n in devices if re.fullmatch(rf"XM[A-Z]+{k}", n)), key=lambda n: n[:-1])
+               for k in range(STAGES)]
+    stage_devices = []
+    for k, names in enumerate(members):
+        local = {}
+        for name in names:
+            device = dict(devices[name], fingers=int(devices[name]["nf"]))
+            for terminal in "dgs":
+                device[terminal] = stage_net(device[terminal], k)
+            local[name] = device
+        stage_devices.append(local)
+    globals_ = {net for local in stage_devices for device in local.values() for net in (device["d"], device["g"], device["s"])
+                if not re.fullmatch(r"[A-Z]+\d", net) and not net.endswith("IN") and net not in ("S", "B", "T", "U", "D")}
+
+    # track order shared by every stage
+    orders = {}
+    for local in stage_devices:
+        for polarity in (False, True):
+            names = [n for n, d in local.items() if FLAVOURS[d["model"]]["p"] == polarity]
+            bottom = ["VDD" if polarity else "VSS"] + [local[n][t] for n in names for t in "sd"]
+            top = [local[n]["g"] for n in names]
+            for side, nets in (("bottom", bottom), ("top", top)):
+                order = orders.setdefault((polarity, side), [])
+                order += [net for net in dict.fromkeys(nets) if net not in order]
+
+    composite = Composite("stages")
+    placed = []
+    x = 0.0
+    for k, local in enumerate(stage_devices):
+        rows = []
+        for polarity in (False, True):
+            names = [n for n, d in local.items() if FLAVOURS[d["model"]]["p"] == polarity]
+            well = "VDD" if polarity else None
+            tap = "VDD" if polarity else "VSS"
+            drawn = mos_row(f"stage{k}", local, [(well, tap, chain(local, names))])
+            rows.append(Row(drawn, orders[(polarity, "bottom")], orders[(polarity, "top")], reserve=True))
+        placed.append(rows)
+    width = max(max(row.x1 - row.x0 for row in rows) for rows in placed) + 2.0
+    stage_tracks = []
+    for k, rows in enumerate(placed):
+        centre = k * width + width / 2
+        y = 0.0
+        tracks = []
+        for row in rows:
+            tracks += composite.place(row, snap(centre - (row.x0 + row.x1) / 2), y - row.y0)
+            y += row.y1 - row.y0 + ROW_GAP
+        stage_tracks.append(tracks)
+    top = y - ROW_GAP
+
+    # straps: the input first, the taps last, every net that leaves a row between them
+    counts = {}
+    for t in stage_tracks[0]:
+        counts[t[0]] = counts.get(t[0], 0) + 1
+    local_nets = sorted(net for net, count in counts.items()
+                        if count > 1 and net not in globals_ and net not in ("TIN", "T", "B"))
+    strap_nets = ["TIN"] + local_nets + ["B", "T"]
+    link = top + 0.8
+    port_top = link + TRACK_PITCH + 0.6
+    strap_x = {}
+    for k, tracks in enumerate(stage_tracks):
+        for index, net in enumerate(strap_nets):
+            x = snap(k * width + 1.0 + index * BUS_PITCH + BUS / 2)
+            strap_x[(k, net)] = x
+            reach = {"TIN": link + (TRACK_PITCH if k == 0 else 0), "B": port_top, "T": port_top}.get(net)
+            composite.strap(net, x, tracks, y1=reach)
+        for net in ("B", "T"):
+            composite.ports.append((f"{net}{k}", strap_x[(k, net)], port_top))
+
+    # each stage's T drives the next stage's input; the last one wraps round a level higher
+    for k in range(STAGES):
+        x_from = strap_x[(k, "T")]
+        x_to = strap_x[((k + 1) % STAGES, "TIN")]
+        level = link + (TRACK_PITCH if k == STAGES - 1 else 0)
+        composite.shapes.rect(MET2, min(x_from, x_to) - 0.3, level - TRACK / 2, max(x_from, x_to) + 0.3, level + TRACK / 2)
+        composite.shapes.via2(x_from, level)
+        composite.shapes.via2(x_to, level)
+
+    # supply and bias tracks run through every stage
+    spans = {}
+    for net, y, x0, x1 in composite.tracks:
+        if net in globals_:
+            span = spans.setdefault((net, y), [x0, x1])
+            span[0], span[1] = min(span[0], x0), max(span[1], x1)
+    composite.tracks = []
+    for (net, y), (x0, x1) in spans.items():
+        composite.shapes.rect(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+        composite.tracks.append([net, y, x0, x1])
+    composite.finish()
+    return composite
+
+
+def mkp_ring():
+    devices = read_devices("mkp_ring")
+    rows = []
+
+    # sources, bias leg and power-down inverter
+    others = [n for n in devices if not re.fullmatch(r"XM[A-Z]+\d", n)]
+    for name in others:
+        devices[name]["fingers"] = int(devices[name]["nf"])
+    for polarity in (False, True):
+        names = [n for n in others if FLAVOURS[devices[n]["model"]]["p"] == polarity]
+        tap = "VDD" if polarity else "VSS"
+        islands = [("VDD" if polarity else None, tap, chain(devices, names))]
+        rows.append(Row(mos_row("sources", devices, islands), [tap]))
+
+    rows.append(ring_stages(devices))
+    left = ["X", "VL", "PG", "PD", "VDD", "VSS"]
+    right = ["VH", "PDB", "PD", "VDD", "VSS"]
+    return assemble("mkp_ring", rows, left, right, ["VDD", "VSS", "X", "PD"])
+
+
+CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm, "mkp_ring": mkp_ring}
 
 
 def main():
