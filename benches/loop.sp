@@ -28,15 +28,21 @@ itp 0 xpr dc 0 ac 0
 vtn xn xnr dc 0 ac 0
 itn 0 xnr dc 0 ac 0
 
-* ring replica loads
-xmsnp lowp xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlnp gatep xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspp highp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmsnn lown xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlnn gaten xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspn highn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ring source replica, one set a side, gates on X
+* nfet source through its cascode into the falling-ramp rail
+vcas cas 0 0.9
+xmsnp cascp xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmscp lowp cas cascp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmsnn cascn xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmscn lown cas cascn 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* static PMOS leg, 1:4 into the rising-ramp source
+xmlnp gatep xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspp highp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+xmlnn gaten xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspn highn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* rails held by the sense sources
 vlowp lowp 0 0.5
 vlown lown 0 0.5
 vhighp highp 0 {vdd-0.5}
@@ -46,30 +52,28 @@ vhighn highn 0 {vdd-0.5}
 set noaskquit
 
 * sweep -FS, 0, +FS and keep the least Vds - Vdsat
-save all @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
+save all
+save @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xgm.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[id]
-save @m.xmir.xmdp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmir.xmdn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vip 0.5 0.7 0.1
 let h_mtp = 1000*(v(vdd) - v(sp) - @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
 let h_mtn = 1000*(v(vdd) - v(sn) - @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
 let h_mpp = 1000*(v(sp) - v(xp) - @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let h_mpn = 1000*(v(sn) - v(xn) - @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_mbp = 1000*(v(xp) - @m.xgm.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
-let h_mbn = 1000*(v(xn) - @m.xgm.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
-let h_mfp = 1000*(v(sp) - @m.xmir.xmfp.msky130_fd_pr__nfet_01v8[vdsat])
-let h_mfn = 1000*(v(sn) - @m.xmir.xmfn.msky130_fd_pr__nfet_01v8[vdsat])
-let h_mdp = 1000*(v(xp) - @m.xmir.xmdp.msky130_fd_pr__nfet_01v8[vdsat])
-let h_mdn = 1000*(v(xn) - @m.xmir.xmdn.msky130_fd_pr__nfet_01v8[vdsat])
-let ifp = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8[id]
-let ifn = 1e6*@m.xmir.xmfn.msky130_fd_pr__nfet_01v8[id]
+let h_mbp = 1000*(v(xp) - v(xgm.bp) - @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_mbn = 1000*(v(xn) - v(xgm.bn) - @m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_mfp = 1000*(v(sp) - @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_mfn = 1000*(v(sn) - @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ifp = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+let ifn = 1e6*@m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
 print v(inp) v(sp) v(sn) v(xp) v(xn) ifp ifn
 print h_mtp h_mtn h_mpp h_mpn h_mbp h_mbn h_mfp h_mfn
 let headroom = 1e9
 set worstname = none
-foreach dev mtp mtn mpp mpn mbp mbn mfp mfn mdp mdn
+foreach dev mtp mtn mpp mpn mbp mbn mfp mfn
   let least = vecmin(h_$dev)
   if least < headroom
     let headroom = least
@@ -79,31 +83,36 @@ end
 echo "headroom_mv = $&headroom"
 echo "headroom_device: $worstname"
 
-* loop gain at zero input, Middlebrook double injection at each X
-alter vip dc = 0.6
-alter @vtp[acmag] = 1
-ac dec 40 100 10g
-alter @vtp[acmag] = 0
-alter @itp[acmag] = 1
-ac dec 40 100 10g
-alter @itp[acmag] = 0
-alter @vtn[acmag] = 1
-ac dec 40 100 10g
-alter @vtn[acmag] = 0
-alter @itn[acmag] = 1
-ac dec 40 100 10g
+* loop gain at -FS, 0 and +FS, Middlebrook double injection at each X
+foreach level 0.5 0.6 0.7
+  alter vip dc = $level
+  alter @vtp[acmag] = 1
+  ac dec 40 100 10g
+  alter @vtp[acmag] = 0
+  alter @itp[acmag] = 1
+  ac dec 40 100 10g
+  alter @itp[acmag] = 0
+  alter @vtn[acmag] = 1
+  ac dec 40 100 10g
+  alter @vtn[acmag] = 0
+  alter @itn[acmag] = 1
+  ac dec 40 100 10g
+  alter @itn[acmag] = 0
+end
 
 * combine the two injections, T = -A Zi / (Zi + Zo)
+setplot dc1
+set levels = ( 0.5 0.5 0.6 0.6 0.7 0.7 )
+set sides = ( p n p n p n )
 let pmworst = 360
-let index = 0
-foreach side p n
-  let index = index + 1
-  set first = ac1
-  set second = ac2
-  if index > 1
-    set first = ac3
-    set second = ac4
-  end
+let run = 1
+while run <= 6
+  let first = 2*run - 1
+  let second = 2*run
+  set first = ac$&first
+  set second = ac$&second
+  set index = $&run
+  set side = $sides[$index]
   let vx1 = {$first}.v(x{$side}r)
   let vy1 = {$first}.v(x$side)
   let iy1 = -{$first}.i(vt$side)
@@ -119,14 +128,16 @@ foreach side p n
   while tmag[k] > 1
     let k = k + 1
   end
-  let fc = frequency[k]
+  let fc = {$first}.frequency[k]
   let pm = 180 + tph[k]
-  echo "side $side: dc loop gain $&dcgain dB, crossover $&fc Hz, phase margin $&pm deg"
+  echo "input $levels[$index] side $side: dc loop gain $&dcgain dB, crossover $&fc Hz, phase margin $&pm deg"
   if pm < pmworst
     let pmworst = pm
   end
+  let run = run + 1
 end
 echo "phase_margin_deg = $&pmworst"
+
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time
 .endc

@@ -21,15 +21,22 @@ xbias vdd 0 ibias pd pbp pbn nbp nbn mkp_bias
 xgm vdd 0 inp inn sp sn xp xn pbp pbn nbp nbn mkp_gm
 xmir vdd 0 sp sn xp xn pd mkp_mirror
 
-* ring replica loads with sense sources in the rails
-xmsnp senselowp xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlnp gatep xp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspp sensehighp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmsnn senselown xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlnn gaten xn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspn sensehighn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ring source replica, one set a side, gates on X
+* Ring P runs from XN and ring N from XP, as in the macro, so the names follow the rings.
+* nfet source through its cascode into the falling-ramp rail
+vcas cas 0 0.9
+xmsnp cascp xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmscp senselowp cas cascp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmsnn cascn xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmscn senselown cas cascn 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* static PMOS leg, 1:4 into the rising-ramp source
+xmlnp gatep xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspp sensehighp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+xmlnn gaten xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmspn sensehighn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* rails held by the sense sources
 vlowp lowp 0 0.5
 vlown lown 0 0.5
 vhighp highp 0 {vdd-0.5}
@@ -39,31 +46,59 @@ vsnn senselown lown 0
 vspp highp sensehighp 0
 vspn highn sensehighn 0
 
-* differential ring current, 1 V per uA
-bring ring 0 v = 1e6*(i(vsnp) + i(vspp) - i(vsnn) - i(vspn))
+* ring current difference, P minus N, 1 V per uA
+bring ring 0 v = 1e6*(i(vsnn) + i(vspn) - i(vsnp) - i(vspp))
 
 .control
 set noaskquit
 
-* operating point
-op
-let itp = -1e6*@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id]
-let ibp = 1e6*@m.xgm.xmbp.msky130_fd_pr__nfet_01v8[id]
-let ifp = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8[id]
-let isnp = 1e6*i(vsnp)
-let ispp = 1e6*i(vspp)
-let iref = -1e6*i(vdd)
-echo "op: MT $&itp MB $&ibp MF $&ifp MSN $&isnp MSP $&ispp supply $&iref uA"
-print v(sp) v(xp) v(pbp) v(nbp) v(ibias)
+* replica devices, as placed above
+set replica = ( .m.xmsnp.msky130_fd_pr__nfet_01v8_lvt .m.xmsnn.msky130_fd_pr__nfet_01v8_lvt .m.xmscp.msky130_fd_pr__nfet_01v8_lvt .m.xmscn.msky130_fd_pr__nfet_01v8_lvt .m.xmlnp.msky130_fd_pr__nfet_01v8_lvt .m.xmlnn.msky130_fd_pr__nfet_01v8_lvt .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt )
 
-* transconductance from a DC step of +-10 mV differential
+* front-end, bias and reference devices
+set frontend = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmkp.msky130_fd_pr__nfet_01v8 .m.xgm.xmkq.msky130_fd_pr__nfet_01v8 .m.xgm.xmkn.msky130_fd_pr__nfet_01v8 .m.xgm.xmkm.msky130_fd_pr__nfet_01v8 .m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf0.msky130_fd_pr__nfet_01v8 .m.xbias.xmk0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf1.msky130_fd_pr__nfet_01v8 .m.xbias.xmk1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
+set resistors = ( _r.xgm.xrsp _r.xgm.xrsn _r.xgm.xrbp _r.xgm.xrbn _r.xbias.xr0 _r.xbias.xr1 _r.xbias.xrnp _r.xbias.xrnn )
+
+* operating point at zero input
+op
+let mt = -1e6*@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id]
+let mb = 1e6*@m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[id]
+let mf = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+let msn = -1e6*i(vsnp)
+let msp = -1e6*i(vspp)
+let supply = -1e6*i(vdd)
+echo "op: MT $&mt MB $&mb MF $&mf MSN $&msn MSP $&msp VDD $&supply uA"
+print v(sp) v(xp) v(pbp) v(nbp) v(ibias)
+echo "i0_ua = $&mf"
+
+* ring source currents over twice full scale
+dc vip 0.4 0.8 0.05
+let nsourcep = -1e6*i(vsnp)
+let psourcep = -1e6*i(vspp)
+let nsourcen = -1e6*i(vsnn)
+let psourcen = -1e6*i(vspn)
+let vid = 2*(v(sourcep) - 0.6)
+print vid nsourcep psourcep nsourcen psourcen
+let swing = (nsourcep[6] - nsourcep[2])/2
+echo "fs_swing_ua = $&swing"
+let overload = vecmax(nsourcep)
+echo "overload_ua = $&overload"
+
+* transconductance from a DC step of +-10 mV differential, and from Rs alone
 alter vip dc = 0.605
 op
 let ringhigh = v(ring)
+let rs = 2*(v(sp) - v(xgm.sm))/@r.xgm.xrsp.rbody[i]
 alter vip dc = 0.595
 op
 let gmdc = (op2.ringhigh - v(ring))/0.02
+let gmrs = 4e6/op2.rs
+let gmratio = gmdc/gmrs
+let rskohm = op2.rs/1000
+echo "rs_kohm = $&rskohm"
 echo "gm_ua_per_v = $&gmdc"
+echo "gm_rs_ua_per_v = $&gmrs"
+echo "gm_ratio = $&gmratio"
 alter vip dc = 0.6
 
 * output noise of the ring difference, then refer to the input
@@ -72,14 +107,26 @@ let gain = abs(op3.gmdc)
 let vn = 1e6*onoise_total/gain
 echo "vn_uvrms = $&vn"
 
-* rank the devices, input-referred uVrms
+* input-referred uVrms of every device, with flicker and thermal parts
+set names = ( $replica $frontend $resistors )
 let count = 0
-let contrib = vector(48)
-set names = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8 .m.xgm.xmbn.msky130_fd_pr__nfet_01v8 _r.xgm.xrsp.rbody _r.xgm.xrsn.rbody _r.xgm.xrsp.rhead _r.xgm.xrsn.rhead _r.xgm.xrbp.rbody _r.xgm.xrbn.rbody .m.xmir.xmfp.msky130_fd_pr__nfet_01v8 .m.xmir.xmfn.msky130_fd_pr__nfet_01v8 .m.xmir.xmcp.msky130_fd_pr__nfet_01v8 .m.xmir.xmcn.msky130_fd_pr__nfet_01v8 .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmsi.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsg.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsl.msky130_fd_pr__nfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmsnp.msky130_fd_pr__pfet_01v8_lvt .m.xbias.xmsnn.msky130_fd_pr__pfet_01v8_lvt .m.xmsnp.msky130_fd_pr__nfet_01v8 .m.xmsnn.msky130_fd_pr__nfet_01v8 .m.xmlnp.msky130_fd_pr__nfet_01v8 .m.xmlnn.msky130_fd_pr__nfet_01v8 .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
-foreach dev $names
+let contrib = vector(64)
+let flicker = vector(64)
+let thermal = vector(64)
+foreach dev $replica $frontend
   let contrib[count] = 1e6*onoise_total$dev/gain
+  let flicker[count] = 1e6*onoise_total{$dev}.1overf/gain
+  let thermal[count] = 1e6*onoise_total{$dev}.id/gain
   let count = count + 1
 end
+foreach dev $resistors
+  let contrib[count] = 1e6*sqrt(onoise_total{$dev}.rbody^2 + onoise_total{$dev}.rhead^2)/gain
+  let thermal[count] = 1e6*sqrt(onoise_total{$dev}.rbody_thermal^2 + onoise_total{$dev}.rhead_thermal^2)/gain
+  let flicker[count] = 1e6*sqrt(onoise_total{$dev}.rbody_1overf^2 + onoise_total{$dev}.rhead_1overf^2)/gain
+  let count = count + 1
+end
+
+* five largest, then every device above 1 uV
 let rank = 1
 while rank <= 5
   let best = 0
@@ -91,22 +138,30 @@ while rank <= 5
     let index = index + 1
   end
   let value = contrib[best]
+  let part1 = flicker[best]
+  let part2 = thermal[best]
   let position = best + 1
   set pick = $&position
-  echo "noise_top$&rank: $names[$pick] $&value uV"
+  echo "noise_top$&rank: $names[$pick] $&value uV (flicker $&part1, thermal $&part2)"
   echo "noise_top{$&rank}_uv = $&value"
-  let contrib[best] = -1
+  echo "noise_top{$&rank}_flicker_uv = $&part1"
+  echo "noise_top{$&rank}_thermal_uv = $&part2"
+  let contrib[best] = -contrib[best]
   let rank = rank + 1
 end
-* split the nfet copies and sinks into flicker and thermal parts
-let mfflicker = 1e6*onoise_total.m.xmir.xmfp.msky130_fd_pr__nfet_01v8.1overf/gain
-let mfthermal = 1e6*onoise_total.m.xmir.xmfp.msky130_fd_pr__nfet_01v8.id/gain
-let mbflicker = 1e6*onoise_total.m.xgm.xmbp.msky130_fd_pr__nfet_01v8.1overf/gain
-let mbthermal = 1e6*onoise_total.m.xgm.xmbp.msky130_fd_pr__nfet_01v8.id/gain
-echo "mf_flicker_uv = $&mfflicker"
-echo "mf_thermal_uv = $&mfthermal"
-echo "mb_flicker_uv = $&mbflicker"
-echo "mb_thermal_uv = $&mbthermal"
+let index = 0
+while index < count
+  let value = abs(contrib[index])
+  if value > 1
+    let position = index + 1
+    set pick = $&position
+    let part1 = flicker[index]
+    let part2 = thermal[index]
+    echo "device: $names[$pick] $&value uV (flicker $&part1, thermal $&part2)"
+  end
+  let index = index + 1
+end
+
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time
 .endc

@@ -2,43 +2,37 @@
 .subckt mkp_bias VDD VSS IBIAS PD PBP PBN NBP NBN
 
 * power-down complement
-XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference diode, 10 uA from IBIAS
-* The input switch and the gate switch both open in power-down, so no current
-* flows into IBIAS and NREF keeps its charge for the next wake-up. They are lvt
-* devices to keep IBIAS within 60 mV of NREF at ss.
-XMSI IBIAS PD NDRAIN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSG NDRAIN PD NREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* same geometry and degeneration as MB, 1:1
-XMN0 NDRAIN NREF NSOURCE VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XR0 NSOURCE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=42.3
+* In power-down the foot opens and IBIAS rises to VDD, so no current flows into the
+* pin. Every gate on IBIAS then sits at VDD, which turns MB on with X clamped and
+* pulls the tail lines down hard at release.
+XMN0 IBIAS IBIAS NS0 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XR0 NS0 NF0 VSS sky130_fd_pr__res_high_po w=0.69 l=42
+* foot switch, stacked because it holds off most of the supply
+XMF0 NF0 PDB NK0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK0 NK0 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail reference leg, 13 uA
-* 1.3 copies of MN0 and its degeneration (w=60 over 13 kOhm against w=40 over 20 kOhm).
-* Three times the old 4.4 uA pulls the tail lines down after power-down three times
-* faster, and settles them with three times the diode's gm (wakeup bench, tt 1.7 us).
-XMN1 NLEG NREF LSOURCE VSS sky130_fd_pr__nfet_01v8 w=60 l=20 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
-XR1 LSOURCE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=28.2
-XMSL NLEG PDB PREF VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* MT scaled 3:8, less 2% because MT sees about 0.45 V of Vsd and the diode 1.1 V,
-* so 13 uA here gives 40 uA in MT; same L and gm/ID 13 as MT
-XMPD PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=117.6 l=4 nf=6 ad=17.05 as=22.74 pd=119.34 ps=159.12
+* sink lines, a resistor each so that the two sides keep their own nets
+XRNP IBIAS NBP VSS sky130_fd_pr__res_high_po w=0.69 l=4
+XRNN IBIAS NBN VSS sky130_fd_pr__res_high_po w=0.69 l=4
 
-* per-side tail lines
-* Both sides share the reference diodes because their noise is common-mode and
-* cancels in the ring difference. The switches stay wide, so their own noise is small.
-XMSPP PREF PDB PBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSPN PREF PDB PBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUPP PBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUPN PBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail reference leg, 20 uA, two copies of the reference diode
+* The leg's drain sits at PREF, 0.37 V at ss, -40 C, 1.62 V, which bounds the
+* degeneration of the leg and so of MN0 and MB to 0.2 V.
+XMN1 PREF IBIAS NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XR1 NS1 NF1 VSS sky130_fd_pr__res_high_po w=1.38 l=42
+XMF1 NF1 PDB NK1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK1 NK1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MT scaled 1:2, less 2% for its lower source-drain voltage
+XMPD PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=158 l=4 nf=8 ad=22.91 as=28.6375 pd=160.32 ps=200.4
 
-* per-side sink lines
-* lvt pfet switches, because NREF sits near 0.97 V and a pfet_01v8 is barely on
-* there at -40 C (its channel noise then reaches MB, 10 uV input-referred)
-XMSNP NREF PD NBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSNN NREF PD NBN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDNP NBP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMDNN NBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail lines
+* Wide switches, because their channel noise reaches MT's gate unfiltered.
+XMSPP PREF PDB PBP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMSPN PREF PDB PBN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMUPP PBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUPN PBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
