@@ -39,5 +39,10 @@ test: rtl
 signoff: all
 	signoff run signoff/adc.toml
 
+# Longer runs outside CI, whose figures the README records
+.PHONY: sampler
+sampler:
+	signoff sim signoff/adc.toml sampler --corner tt,ss,ff -j 3 --out build/sampler
+
 clean:
 	rm -rf build
