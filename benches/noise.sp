@@ -79,9 +79,21 @@ let nsourcen = -1e6*i(vsnn)
 let psourcen = -1e6*i(vspn)
 let vid = 2*(v(sourcep) - 0.6)
 print vid nsourcep psourcep nsourcen psourcen
-let swing = (nsourcep[6] - nsourcep[2])/2
+let swing = (nsourcep[6] + psourcep[6] - nsourcep[2] - psourcep[2])/4
 echo "fs_swing_ua = $&swing"
+echo "twice full scale, ring P nfet and pfet source, ring N nfet and pfet source, uA:"
+foreach point 0 8
+  let a = nsourcep[$point]
+  let b = psourcep[$point]
+  let c = nsourcen[$point]
+  let d = psourcen[$point]
+  let e = vid[$point]
+  echo "  vid $&e V: $&a $&b $&c $&d"
+end
 let overload = vecmax(nsourcep)
+if vecmax(psourcep) > overload
+  let overload = vecmax(psourcep)
+end
 echo "overload_ua = $&overload"
 
 * transconductance from a DC step of +-10 mV differential, and from Rs alone

@@ -30,9 +30,13 @@ XMK1 NK1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 XMPD PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=158 l=4 nf=8 ad=22.91 as=28.6375 pd=160.32 ps=200.4
 
 * tail lines
-* Wide switches, because their channel noise reaches MT's gate unfiltered.
+* Wide switches, because their channel noise reaches MT's gate unfiltered. The pfet
+* halves pass the lines while they fall from VDD after power-down, when PREF is
+* too high for the nfets at ss, -40 C.
 XMSPP PREF PDB PBP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMSPN PREF PDB PBN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMTPP PREF PD PBP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTPN PREF PD PBN VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMUPP PBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMUPN PBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -29,6 +29,6 @@ XMKN FN VDD KN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMKM KN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * degeneration, 13.8 kOhm in two matched halves
-XRSP SP SM VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
-XRSN SN SM VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
+XRSP SP SM VSS sky130_fd_pr__res_high_po w=1.41 l=28
+XRSN SN SM VSS sky130_fd_pr__res_high_po w=1.41 l=28
 .ends
