@@ -56,7 +56,7 @@ set noaskquit
 set replica = ( .m.xmsnp.msky130_fd_pr__nfet_01v8_lvt .m.xmsnn.msky130_fd_pr__nfet_01v8_lvt .m.xmscp.msky130_fd_pr__nfet_01v8_lvt .m.xmscn.msky130_fd_pr__nfet_01v8_lvt .m.xmlnp.msky130_fd_pr__nfet_01v8_lvt .m.xmlnn.msky130_fd_pr__nfet_01v8_lvt .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt )
 
 * front-end, bias and reference devices
-set frontend = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmkp.msky130_fd_pr__nfet_01v8 .m.xgm.xmkq.msky130_fd_pr__nfet_01v8 .m.xgm.xmkn.msky130_fd_pr__nfet_01v8 .m.xgm.xmkm.msky130_fd_pr__nfet_01v8 .m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf0.msky130_fd_pr__nfet_01v8 .m.xbias.xmk0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf1.msky130_fd_pr__nfet_01v8 .m.xbias.xmk1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
+set frontend = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmkp.msky130_fd_pr__nfet_01v8 .m.xgm.xmkq.msky130_fd_pr__nfet_01v8 .m.xgm.xmkn.msky130_fd_pr__nfet_01v8 .m.xgm.xmkm.msky130_fd_pr__nfet_01v8 .m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf0.msky130_fd_pr__nfet_01v8 .m.xbias.xmk0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf1.msky130_fd_pr__nfet_01v8 .m.xbias.xmk1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmtpp.msky130_fd_pr__pfet_01v8 .m.xbias.xmtpn.msky130_fd_pr__pfet_01v8 .m.xbias.xmupp.msky130_fd_pr__pfet_01v8 .m.xbias.xmupn.msky130_fd_pr__pfet_01v8 .m.xbias.xmip.msky130_fd_pr__pfet_01v8_hvt .m.xbias.xmin.msky130_fd_pr__nfet_01v8 .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
 set resistors = ( _r.xgm.xrsp _r.xgm.xrsn _r.xgm.xrbp _r.xgm.xrbn _r.xbias.xr0 _r.xbias.xr1 _r.xbias.xrnp _r.xbias.xrnn )
 
 * operating point at zero input
@@ -137,6 +137,16 @@ foreach dev $resistors
   let flicker[count] = 1e6*sqrt(onoise_total{$dev}.rbody_1overf^2 + onoise_total{$dev}.rhead_1overf^2)/gain
   let count = count + 1
 end
+
+* the listed devices must account for the whole
+let listed = 0
+let index = 0
+while index < count
+  let listed = listed + contrib[index]^2
+  let index = index + 1
+end
+let unlisted = sqrt(abs(vn^2 - listed))
+echo "unlisted_uv = $&unlisted"
 
 * five largest, then every device above 1 uV
 let rank = 1
