@@ -4,7 +4,7 @@
 * tails, 40 uA
 * Weak inversion keeps Vdsat near 0.1 V, which the tail needs at ss, -40 C, 1.62 V
 * with the input at 0.7 V. L=4 because the tail line is recharged from VDD after
-* power-down, and L=8 made the wake-up 1.5 us slower for 0.7 uV less noise.
+* power-down, and L=8 delayed the wake-up by 1.4 us for 0.8 uV less noise.
 XMTP SP PBP VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 XMTN SN PBN VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 
@@ -28,7 +28,7 @@ XMKQ KP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMKN FN VDD KN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMKM KN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* degeneration, 13.8 kOhm in two matched halves
+* degeneration, 13.5 kOhm in two matched halves for 14.5 uA a ring at full scale
 XRSP SP SM VSS sky130_fd_pr__res_high_po w=1.41 l=28
 XRSN SN SM VSS sky130_fd_pr__res_high_po w=1.41 l=28
 .ends
