@@ -404,12 +404,10 @@ def pair_fingers(a, b, fingers, rows):
     return result
 
 
-def pair_rows(devices, a, b, fingers_override=None):
+def pair_rows(devices, a, b):
     """Finger count and row count for a matched pair"""
     device = devices[a]
     fingers = int(device["nf"])
-    if fingers_override:
-        fingers = fingers_override
     if fingers % 2:
         fingers += 1
     for name in (a, b):
@@ -425,12 +423,6 @@ def pair_rows(devices, a, b, fingers_override=None):
         if best is None or score < best[0]:
             best = (score, rows)
     return pair_fingers(a, b, fingers, best[1])
-
-
-def cap_fingers(device):
-    """A gate capacitor cut into near-square fingers"""
-    count = max(int(device["nf"]), round(math.sqrt(device["w"] / device["l"])))
-    return max(2, 2 * math.ceil(count / 2))
 
 
 # Cell assembly
@@ -543,12 +535,6 @@ def mkp_mirror():
     devices = read_devices("mkp_mirror")
     rows = []
 
-    # compensation capacitors
-    if "XMCP" in devices:
-        fingers = cap_fingers(devices["XMCP"])
-        for row in pair_rows(devices, "XMCP", "XMCN", fingers):
-            rows.append(Row(mos_row("caps", devices, [(None, "VSS", row)]), ["VSS"], ["XP", "XN"]))
-
     # power-down clamps, sharing their source
     for name in ("XMDP", "XMDN"):
         devices[name]["fingers"] = 1
@@ -570,11 +556,10 @@ def mkp_gm():
     rows = []
 
     # sink feet, two series switches a side
-    if "XMKP" in devices:
-        for name in ("XMKP", "XMKQ", "XMKN", "XMKM"):
-            devices[name]["fingers"] = 1
-        feet = [("XMKP", True), ("XMKQ", True), ("XMKM", False), ("XMKN", False)]
-        rows.append(Row(mos_row("feet", devices, [(None, "VSS", feet)]), ["VSS", "FP", "FN"], ["VDD"]))
+    for name in ("XMKP", "XMKQ", "XMKN", "XMKM"):
+        devices[name]["fingers"] = 1
+    feet = [("XMKP", True), ("XMKQ", True), ("XMKM", False), ("XMKN", False)]
+    rows.append(Row(mos_row("feet", devices, [(None, "VSS", feet)]), ["VSS", "FP", "FN"], ["VDD"]))
 
     # sink degeneration outside, source degeneration inside, mirrored about the centre
     resistors = [(name, devices[name]["nets"][1], devices[name]["nets"][0])

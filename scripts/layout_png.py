@@ -29,7 +29,6 @@ def picture(gds, png, size):
         iterator.next()
     view.max_hier()
     view.zoom_fit()
-    (x0, y0), (x1, y1) = (0, 0), (1, 1)
     box = view.cellview(0).layout().top_cell().bbox()
     aspect = box.height() / box.width() if box.width() else 1.0
     width = size if aspect <= 1 else int(size / aspect)
