@@ -30,6 +30,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
 LVTN = (125, 44)
+HVTP = (78, 44)
 
 GRID = 0.005
 
@@ -56,9 +57,12 @@ def snap_down(value):
 
 
 # Schematic devices
+SPICE = ROOT / "spice"
+
+
 def read_devices(cell):
     """Instances of the cell's subcircuit by name, with their nets and sizes"""
-    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    text = (SPICE / f"{cell}.sp").read_text()
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -170,10 +174,11 @@ def tap_stripe(shapes, x, y0, y1, well):
 
 # MOS rows
 FLAVOURS = {
-    "nfet_01v8": {"p": False, "lvt": False},
-    "nfet_01v8_lvt": {"p": False, "lvt": True},
-    "pfet_01v8": {"p": True, "lvt": False},
-    "pfet_01v8_lvt": {"p": True, "lvt": True},
+    "nfet_01v8": {"p": False, "vt": None},
+    "nfet_01v8_lvt": {"p": False, "vt": LVTN},
+    "pfet_01v8": {"p": True, "vt": None},
+    "pfet_01v8_lvt": {"p": True, "vt": LVTN},
+    "pfet_01v8_hvt": {"p": True, "vt": HVTP},
 }
 
 
@@ -224,13 +229,13 @@ def mos_row(name, devices, islands):
         for device_name, flip in fingers:
             device = devices[device_name]
             width, length = sizes[device_name]
-            lvt = FLAVOURS[device["model"]]["lvt"]
+            vt = FLAVOURS[device["model"]]["vt"]
             left, right = finger_nets(device, flip)
-            if strip is not None and strip != (left, width, lvt):
-                # close this diffusion and open another beside it, further off across an lvt edge
+            if strip is not None and strip != (left, width, vt):
+                # close this diffusion and open another beside it, further off across a threshold implant edge
                 shapes.rect(DIFF, diff_start, 0, x, strip[1])
                 pieces.append((diff_start, x, strip[2]))
-                x += 0.27 if strip[2] == lvt else 0.6
+                x += 0.27 if strip[2] == vt else 0.6
                 diff_start = x
                 strip = None
             if strip is None:
@@ -241,7 +246,7 @@ def mos_row(name, devices, islands):
             x += length
             attach = diff_contacts(shapes, x + sd / 2, 0, width)
             bottom_pins.append(Pin(right, x + sd / 2, attach))
-            strip = (right, width, lvt)
+            strip = (right, width, vt)
             x += sd
         shapes.rect(DIFF, diff_start, 0, x, strip[1])
         pieces.append((diff_start, x, strip[2]))
@@ -250,16 +255,16 @@ def mos_row(name, devices, islands):
         implant = PSDM if flavour["p"] else NSDM
         shapes.rect(implant, diff_x0 - 0.125, -0.125, diff_x1 + 0.125, tallest + 0.125)
 
-        # one lvt implant over each run of lvt diffusions
+        # one threshold implant over each run of like diffusions
         runs = []
-        for piece_x0, piece_x1, lvt in pieces:
-            if lvt and runs and runs[-1][2]:
+        for piece_x0, piece_x1, vt in pieces:
+            if vt and runs and runs[-1][2] == vt:
                 runs[-1][1] = piece_x1
             else:
-                runs.append([piece_x0, piece_x1, lvt])
-        for run_x0, run_x1, lvt in runs:
-            if lvt:
-                shapes.rect(LVTN, run_x0 - 0.18, -0.18, run_x1 + 0.18, tallest + 0.18)
+                runs.append([piece_x0, piece_x1, vt])
+        for run_x0, run_x1, vt in runs:
+            if vt:
+                shapes.rect(vt, run_x0 - 0.18, -0.18, run_x1 + 0.18, tallest + 0.18)
         x += TAP_GAP
         attach = tap_stripe(shapes, x + 0.145, ring_low, ring_high, flavour["p"])
         bottom_pins.append(Pin(tap_net, x + 0.145, attach))
@@ -609,12 +614,12 @@ def stage_net(net, k):
 
 
 def chain(devices, names):
-    """Order single-finger devices so that neighbours share a strip where they can"""
+    """Order the fingers of several devices so that neighbours share a strip where they can"""
     def key(name):
         device = devices[name]
-        return snap(device["w"] / device["fingers"]), FLAVOURS[device["model"]]["lvt"]
+        return snap(device["w"] / device["fingers"]), FLAVOURS[device["model"]]["vt"]
 
-    remaining = list(names)
+    remaining = [name for name in names for _ in range(devices[name]["fingers"])]
     sequence = []
     right = None
     while remaining:
@@ -638,6 +643,65 @@ def chain(devices, names):
         remaining.remove(pick[0])
         right = (finger_nets(devices[pick[0]], pick[1])[1], key(pick[0]))
     return sequence
+
+
+def centroid_rows(devices, names):
+    """Fingers of several devices in rows that give every device the same centroid.
+
+    Each row holds an equal share of every device's fingers. A single row is a
+    palindrome, which allows at most one odd share; with several rows every other row
+    runs in reverse. Rows are added while they bring the block nearer to square.
+    """
+    counts = {n: int(devices[n]["nf"]) for n in names}
+    for name in names:
+        devices[name]["fingers"] = counts[name]
+    finger_pitch = max(devices[n]["l"] for n in names) + 0.6
+    finger_height = max(devices[n]["w"] / counts[n] for n in names) + 6
+    best = None
+    for rows in (1, 2, 4):
+        shares = {n: c // rows for n, c in counts.items()}
+        if any(c % rows for c in counts.values()) or (rows == 1 and sum(v % 2 for v in shares.values()) > 1):
+            continue
+        width = sum(counts.values()) / rows * finger_pitch
+        score = abs(math.log(width / (rows * finger_height)))
+        if best is None or score < best[0]:
+            best = (score, rows, shares)
+    if best is None:
+        return [chain(devices, names)]
+    _, rows, shares = best
+
+    def spread(share):
+        """Interleave the shares as evenly as their ratio allows"""
+        placed = {n: 0 for n in names}
+        sequence = []
+        for _ in range(sum(share.values())):
+            name = min((n for n in names if placed[n] < share[n]),
+                       key=lambda n: ((placed[n] + 0.5) / share[n], names.index(n)))
+            placed[name] += 1
+            sequence.append(name)
+        return sequence
+
+    if rows == 1:
+        half = spread({n: v // 2 for n, v in shares.items()})
+        sequence = half + [n for n, v in shares.items() if v % 2] + half[::-1]
+        return [orient(devices, sequence)]
+    sequence = spread(shares)
+    return [orient(devices, sequence if row % 2 == 0 else sequence[::-1]) for row in range(rows)]
+
+
+def orient(devices, sequence):
+    """Flip each finger of a fixed order so that it shares a strip with the one before where it can"""
+    fingers = []
+    right = None
+    for name in sequence:
+        device = devices[name]
+        flip = device["d"] == right and device["s"] != right
+        if right is None or (device["s"] != right and device["d"] != right):
+            # end on the source, which the next finger can share
+            flip = True
+        fingers.append((name, flip))
+        right = finger_nets(device, flip)[1]
+    return fingers
 
 
 class Composite:
@@ -677,43 +741,56 @@ class Composite:
 
 
 def ring_stages(devices):
-    """Seven like stages side by side, nfet row under pfet row, taps on straps in stage order"""
-    members = [sorted((n for n in devices if re.fullmatch(rf"XM[A-Z]+{k}", n)), key=lambda n: n[:-1])
+    """Seven like stages side by side, each its resistors, nfets and pfets in rows, taps on straps in stage order"""
+    members = [sorted((n for n in devices if re.fullmatch(rf"X[MR][A-Z]*{k}", n)), key=lambda n: n[:-1])
                for k in range(STAGES)]
     stage_devices = []
+    globals_ = set()
     for k, names in enumerate(members):
         local = {}
         for name in names:
             device = dict(devices[name], fingers=int(devices[name]["nf"]))
+            device["nets"] = [stage_net(net, k) for net in device["nets"]]
+            globals_ |= {net for net in devices[name]["nets"] if stage_net(net, k) == net}
             for terminal in "dgs":
-                device[terminal] = stage_net(device[terminal], k)
+                if terminal in device:
+                    device[terminal] = stage_net(device[terminal], k)
             local[name] = device
         stage_devices.append(local)
-    globals_ = {net for local in stage_devices for device in local.values() for net in (device["d"], device["g"], device["s"])
-                if not re.fullmatch(r"[A-Z]+\d", net) and not net.endswith("IN") and net not in ("S", "B", "T", "U", "D")}
+
+    def kind(device):
+        return "res" if device["model"].startswith("res") else FLAVOURS[device["model"]]["p"]
+
+    def row_nets(local, row_kind):
+        names = [n for n, d in local.items() if kind(d) == row_kind]
+        if row_kind == "res":
+            return names, ["VSS"] + [local[n]["nets"][1] for n in names], [local[n]["nets"][0] for n in names]
+        tap = "VDD" if row_kind else "VSS"
+        return names, [tap] + [local[n][t] for n in names for t in "sd"], [local[n]["g"] for n in names]
 
     # track order shared by every stage
+    kinds = [k for k in ("res", False, True) if any(kind(d) == k for local in stage_devices for d in local.values())]
     orders = {}
     for local in stage_devices:
-        for polarity in (False, True):
-            names = [n for n, d in local.items() if FLAVOURS[d["model"]]["p"] == polarity]
-            bottom = ["VDD" if polarity else "VSS"] + [local[n][t] for n in names for t in "sd"]
-            top = [local[n]["g"] for n in names]
+        for row_kind in kinds:
+            _, bottom, top = row_nets(local, row_kind)
             for side, nets in (("bottom", bottom), ("top", top)):
-                order = orders.setdefault((polarity, side), [])
+                order = orders.setdefault((row_kind, side), [])
                 order += [net for net in dict.fromkeys(nets) if net not in order]
 
     composite = Composite("stages")
     placed = []
-    x = 0.0
     for k, local in enumerate(stage_devices):
         rows = []
-        for polarity in (False, True):
-            names = [n for n, d in local.items() if FLAVOURS[d["model"]]["p"] == polarity]
-            well = "VDD" if polarity else None
-            tap = "VDD" if polarity else "VSS"
-            drawn = mos_row(f"stage{k}", local, [(well, tap, chain(local, names))])
-            rows.append(Row(drawn, orders[(polarity, "bottom")], orders[(polarity, "top")], reserve=True))
+        for row_kind in kinds:
+            names, _, _ = row_nets(local, row_kind)
+            if row_kind == "res":
+                drawn = res_row(f"stage{k}", local, [(n, local[n]["nets"][1], local[n]["nets"][0]) for n in names])
+            else:
+                well = "VDD" if row_kind else None
+                tap = "VDD" if row_kind else "VSS"
+                drawn = mos_row(f"stage{k}", local, [(well, tap, chain(local, names))])
+            rows.append(Row(drawn, orders[(row_kind, "bottom")], orders[(row_kind, "top")], reserve=True))
         placed.append(rows)
     width = max(max(row.x1 - row.x0 for row in rows) for rows in placed) + 2.0
     stage_tracks = []
@@ -773,19 +850,33 @@ def mkp_ring():
     devices = read_devices("mkp_ring")
     rows = []
 
-    # sources, bias leg and power-down inverter
-    others = [n for n in devices if not re.fullmatch(r"XM[A-Z]+\d", n)]
+    # sources and their bias, long devices of one kind in common-centroid blocks
+    others = [n for n in devices if not re.fullmatch(r"X[MR][A-Z]*\d", n)]
+    groups = {}
     for name in others:
-        devices[name]["fingers"] = int(devices[name]["nf"])
-    for polarity in (False, True):
-        names = [n for n in others if FLAVOURS[devices[n]["model"]]["p"] == polarity]
+        device = devices[name]
+        devices[name]["fingers"] = int(device["nf"])
+        key = (FLAVOURS[device["model"]]["p"], device["model"], device["l"]) if device["l"] >= 1 else (FLAVOURS[device["model"]]["p"],)
+        groups.setdefault(key, []).append(name)
+    for key in sorted(groups, key=lambda k: (k[0], -k[2] if len(k) > 1 else 0)):
+        names = groups[key]
+        polarity = key[0]
         tap = "VDD" if polarity else "VSS"
-        islands = [("VDD" if polarity else None, tap, chain(devices, names))]
-        rows.append(Row(mos_row("sources", devices, islands), [tap]))
+        well = "VDD" if polarity else None
+        blocks = centroid_rows(devices, names) if len(key) > 1 and len(names) > 1 else [chain(devices, names)]
+        for fingers in blocks:
+            rows.append(Row(mos_row("sources", devices, [(well, tap, fingers)]), [tap]))
 
     rows.append(ring_stages(devices))
-    left = ["X", "VL", "PG", "PD", "VDD", "VSS"]
-    right = ["VH", "PDB", "PD", "VDD", "VSS"]
+
+    # a bus for every net that more than one row carries, sides taken in turn
+    carried = {}
+    for row in rows:
+        for net in {t[0] for t in row.tracks}:
+            carried[net] = carried.get(net, 0) + 1
+    shared = sorted(net for net, count in carried.items() if count > 1 and net not in ("VDD", "VSS", "X", "PD"))
+    left = ["X"] + shared[0::2] + ["PD", "VDD", "VSS"]
+    right = ["X"] + shared[1::2] + ["PD", "VDD", "VSS"]
     return assemble("mkp_ring", rows, left, right, ["VDD", "VSS", "X", "PD"])
 
 
@@ -793,10 +884,13 @@ CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm, "mkp_ring": mkp_ring}
 
 
 def main():
+    global SPICE
     parser = argparse.ArgumentParser(description="Draw the analog core cells")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--spice", default=str(SPICE), help="folder of the schematics to draw")
     args = parser.parse_args()
+    SPICE = Path(args.spice)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
