@@ -810,12 +810,16 @@ def ring_stages(devices):
         counts[t[0]] = counts.get(t[0], 0) + 1
     local_nets = sorted(net for net, count in counts.items()
                         if count > 1 and net not in globals_ and net not in ("TIN", "T", "B"))
-    strap_nets = ["TIN"] + local_nets + ["B", "T"]
+    # tap straps keep a free place on either side, because B swings against T and the next input
+    strap_nets = ["TIN", None, "B"] + local_nets + [None, "T"]
+    assert 1.0 + len(strap_nets) * BUS_PITCH < width, "stage too narrow for its straps"
     link = top + 0.8
     port_top = link + TRACK_PITCH + 0.6
     strap_x = {}
     for k, tracks in enumerate(stage_tracks):
         for index, net in enumerate(strap_nets):
+            if net is None:
+                continue
             x = snap(k * width + 1.0 + index * BUS_PITCH + BUS / 2)
             strap_x[(k, net)] = x
             reach = {"TIN": link + (TRACK_PITCH if k == 0 else 0), "B": port_top, "T": port_top}.get(net)
