@@ -59,8 +59,8 @@ save @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xgm.xmbn.msky130_fd_pr__
 save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vip 0.5 0.7 0.1
-let h_mtp = 1000*(v(vdd) - v(sp) - @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
-let h_mtn = 1000*(v(vdd) - v(sn) - @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+let h_mtp = 1000*(v(xgm.tp) - v(sp) - @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let h_mtn = 1000*(v(xgm.tn) - v(sn) - @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
 let h_mpp = 1000*(v(sp) - v(xp) - @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let h_mpn = 1000*(v(sn) - v(xn) - @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let h_mbp = 1000*(v(xp) - v(xgm.bp) - @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat])

@@ -57,7 +57,7 @@ set replica = ( .m.xmsnp.msky130_fd_pr__nfet_01v8_lvt .m.xmsnn.msky130_fd_pr__nf
 
 * front-end, bias and reference devices
 set frontend = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmkp.msky130_fd_pr__nfet_01v8 .m.xgm.xmkq.msky130_fd_pr__nfet_01v8 .m.xgm.xmkn.msky130_fd_pr__nfet_01v8 .m.xgm.xmkm.msky130_fd_pr__nfet_01v8 .m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf0.msky130_fd_pr__nfet_01v8 .m.xbias.xmk0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf1.msky130_fd_pr__nfet_01v8 .m.xbias.xmk1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmtpp.msky130_fd_pr__pfet_01v8 .m.xbias.xmtpn.msky130_fd_pr__pfet_01v8 .m.xbias.xmupp.msky130_fd_pr__pfet_01v8 .m.xbias.xmupn.msky130_fd_pr__pfet_01v8 .m.xbias.xmip.msky130_fd_pr__pfet_01v8_hvt .m.xbias.xmin.msky130_fd_pr__nfet_01v8 .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )
-set resistors = ( _r.xgm.xrsp _r.xgm.xrsn _r.xgm.xrbp _r.xgm.xrbn _r.xbias.xr0 _r.xbias.xr1 _r.xbias.xrnp _r.xbias.xrnn )
+set resistors = ( _r.xgm.xrsp _r.xgm.xrsn _r.xgm.xrtp _r.xgm.xrtn _r.xgm.xrbp _r.xgm.xrbn _r.xbias.xrd _r.xbias.xr0 _r.xbias.xr1 _r.xbias.xrnp _r.xbias.xrnn )
 
 * operating point at zero input
 op

@@ -27,7 +27,9 @@ XR1 NS1 NF1 VSS sky130_fd_pr__res_high_po w=1.38 l=42
 XMF1 NF1 PDB NK1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMK1 NK1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MT scaled 1:2, 1% narrower for its lower source-drain voltage
-XMPD PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=158 l=4 nf=8 ad=22.91 as=28.6375 pd=160.32 ps=200.4
+XMPD PREF PREF DP VDD sky130_fd_pr__pfet_01v8 w=158 l=4 nf=8 ad=22.91 as=28.6375 pd=160.32 ps=200.4
+* degenerated as MT, half the width for twice the resistance
+XRD VDD DP VSS sky130_fd_pr__res_high_po w=0.69 l=2
 
 * tail lines
 * Wide switches, because their channel noise reaches MT's gate unfiltered. The pfet

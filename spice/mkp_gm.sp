@@ -5,8 +5,13 @@
 * Weak inversion keeps Vdsat near 0.1 V, which the tail needs at ss, -40 C, 1.62 V
 * with the input at 0.7 V. L=4 because the tail line is recharged from VDD after
 * power-down, and L=8 delayed the wake-up by 1.4 us for 0.8 uV less noise.
-XMTP SP PBP VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
-XMTN SN PBN VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+XMTP SP PBP TP VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+XMTN SN PBN TN VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+* tail degeneration, about 0.8 kOhm
+* In weak inversion MT's channel noise was the largest single term. A drop of about
+* 32 mV, which the tail's headroom at ss can spare, halves it.
+XRTP VDD TP VSS sky130_fd_pr__res_high_po w=1.41 l=2
+XRTN VDD TN VSS sky130_fd_pr__res_high_po w=1.41 l=2
 
 * input pair, 10 uA, each in its own well tied to its source
 * Wide and in weak inversion so that its source-gate voltage suits both ends of the
