@@ -431,7 +431,8 @@ def pair_rows(devices, a, b):
 
 
 # Cell assembly
-SIDES = {"SP": "SN", "XP": "XN", "BP": "BN", "INP": "INN", "PBP": "PBN", "NBP": "NBN", "FP": "FN", "KP": "KN"}
+SIDES = {"SP": "SN", "XP": "XN", "BP": "BN", "INP": "INN", "PBP": "PBN", "NBP": "NBN", "FP": "FN", "KP": "KN",
+         "TP": "TN"}
 SIDES.update({n: p for p, n in SIDES.items()})
 
 
@@ -566,10 +567,11 @@ def mkp_gm():
     feet = [("XMKP", True), ("XMKQ", True), ("XMKM", False), ("XMKN", False)]
     rows.append(Row(mos_row("feet", devices, [(None, "VSS", feet)]), ["VSS", "FP", "FN"], ["VDD"]))
 
-    # sink degeneration outside, source degeneration inside, mirrored about the centre
+    # sink, tail and source degeneration from the outside in, mirrored about the centre
     resistors = [(name, devices[name]["nets"][1], devices[name]["nets"][0])
-                 for name in ("XRBP", "XRSP", "XRSN", "XRBN")]
-    rows.append(Row(res_row("resistors", devices, resistors), ["VSS", "SM", "FP", "FN"], ["BP", "SP", "SN", "BN"]))
+                 for name in ("XRBP", "XRTP", "XRSP", "XRSN", "XRTN", "XRBN")]
+    rows.append(Row(res_row("resistors", devices, resistors), ["VSS", "SM", "FP", "FN", "TP", "TN"],
+                    ["BP", "SP", "SN", "BN", "VDD"]))
 
     # sinks
     for index, row in enumerate(pair_rows(devices, "XMBP", "XMBN")):
@@ -591,10 +593,10 @@ def mkp_gm():
     # tails in one well
     for index, row in enumerate(pair_rows(devices, "XMTP", "XMTN")):
         rows.append(Row(mos_row("tails", devices, [("VDD", "VDD", row)]),
-                        alternate(["VDD", "SP", "SN"], index), alternate(["PBP", "PBN"], index)))
+                        alternate(["VDD", "TP", "TN", "SP", "SN"], index), alternate(["PBP", "PBN"], index)))
 
-    left = ["XP", "SP", "BP", "FP", "INP", "NBP", "PBP", "VDD", "VSS"]
-    right = ["XN", "SN", "BN", "FN", "INN", "NBN", "PBN", "VDD", "VSS"]
+    left = ["XP", "SP", "BP", "FP", "TP", "INP", "NBP", "PBP", "VDD", "VSS"]
+    right = ["XN", "SN", "BN", "FN", "TN", "INN", "NBN", "PBN", "VDD", "VSS"]
     return assemble("mkp_gm", rows, left, right,
                     ["VDD", "VSS", "INP", "INN", "SP", "SN", "XP", "XN", "PBP", "PBN", "NBP", "NBN"])
 
