@@ -40,9 +40,14 @@ signoff: all
 	signoff run signoff/adc.toml
 
 # Longer runs outside CI, whose figures the README records
-.PHONY: sampler
+.PHONY: sampler crossed
 sampler:
 	signoff sim signoff/adc.toml sampler --corner tt,ss,ff -j 3 --out build/sampler
+
+CROSSED := ss_hot,ff_cold,ss_rlow,ff_rhigh
+crossed: all
+	signoff sim benches/crossed.toml loop noise ring --corner $(CROSSED) -j 4 --out build/crossed/blocks
+	signoff sim benches/crossed.toml tuning --corner $(CROSSED) --at vdd=1.62,1.98 -j 4 --out build/crossed/tuning
 
 clean:
 	rm -rf build
