@@ -21,7 +21,7 @@ build/tables/stage_delay_ff.csv: scripts/tables.py scripts/kit.py
 	$(PYTHON) scripts/tables.py --out build/tables
 
 # Drawn analog cells, from the schematics' sizes
-LAYOUT_CELLS := mkp_mirror mkp_gm
+LAYOUT_CELLS := mkp_mirror mkp_gm mkp_ring
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
