@@ -35,8 +35,8 @@ HVTP = (78, 44)
 GRID = 0.005
 
 # Placement pitches
-TRACK = 0.4          # met2 track width
-TRACK_PITCH = 0.8
+TRACK = 0.3          # met2 track width
+TRACK_PITCH = 0.6
 TRACK_GAP = 0.6      # from diffusion or resistor head to the first track
 BUS = 0.4            # met3 bus width
 BUS_PITCH = 0.9
