@@ -812,31 +812,40 @@ def ring_stages(devices):
         counts[t[0]] = counts.get(t[0], 0) + 1
     local_nets = sorted(net for net, count in counts.items()
                         if count > 1 and net not in globals_ and net not in ("TIN", "T", "B"))
-    # tap straps keep a free place on either side, because B swings against T and the next input
-    strap_nets = ["TIN", None, "B"] + local_nets + [None, "T"]
-    assert 1.0 + len(strap_nets) * BUS_PITCH < width, "stage too narrow for its straps"
+    # straps stand near the middle of their own tracks, in the same places in every stage;
+    # the tap straps keep a free place beside them, because B swings against T and the next input
+    wanted = {}
+    for net in ["TIN", "B", "T"] + local_nets:
+        centres = [(t[2] + t[3]) / 2 for t in stage_tracks[0] if t[0] == net]
+        wanted[net] = sum(centres) / len(centres)
+    offsets = {}
+    previous, previous_net = 1.0 - 2 * BUS_PITCH, "B"
+    for net in sorted(wanted, key=wanted.get):
+        gap = 2 * BUS_PITCH if "B" in (net, previous_net) or "T" in (net, previous_net) else BUS_PITCH
+        previous, previous_net = max(wanted[net], previous + gap), net
+        offsets[net] = snap(previous)
+    assert previous < width - 1.0, "stage too narrow for its straps"
+
+    # links from each T to the next stage's input on two levels in turn, the last one wrapping round above
     link = top + 0.8
-    port_top = link + TRACK_PITCH + 0.6
+    levels = [link + (k % 2 if k < STAGES - 1 else 2) * TRACK_PITCH for k in range(STAGES)]
+    port_top = link + 2 * TRACK_PITCH + 0.6
     strap_x = {}
     for k, tracks in enumerate(stage_tracks):
-        for index, net in enumerate(strap_nets):
-            if net is None:
-                continue
-            x = snap(k * width + 1.0 + index * BUS_PITCH + BUS / 2)
+        for net, offset in offsets.items():
+            x = snap(k * width) + offset
             strap_x[(k, net)] = x
-            reach = {"TIN": link + (TRACK_PITCH if k == 0 else 0), "B": port_top, "T": port_top}.get(net)
+            reach = {"TIN": levels[(k - 1) % STAGES], "B": port_top, "T": port_top}.get(net)
             composite.strap(net, x, tracks, y1=reach)
         for net in ("B", "T"):
             composite.ports.append((f"{net}{k}", strap_x[(k, net)], port_top))
-
-    # each stage's T drives the next stage's input; the last one wraps round a level higher
     for k in range(STAGES):
         x_from = strap_x[(k, "T")]
         x_to = strap_x[((k + 1) % STAGES, "TIN")]
-        level = link + (TRACK_PITCH if k == STAGES - 1 else 0)
-        composite.shapes.rect(MET2, min(x_from, x_to) - 0.3, level - TRACK / 2, max(x_from, x_to) + 0.3, level + TRACK / 2)
-        composite.shapes.via2(x_from, level)
-        composite.shapes.via2(x_to, level)
+        composite.shapes.rect(MET2, min(x_from, x_to) - 0.3, levels[k] - TRACK / 2, max(x_from, x_to) + 0.3,
+                              levels[k] + TRACK / 2)
+        composite.shapes.via2(x_from, levels[k])
+        composite.shapes.via2(x_to, levels[k])
 
     # supply and bias tracks run through every stage
     spans = {}
