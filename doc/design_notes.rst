@@ -92,3 +92,38 @@ Leakage of the rings and the reference switch at ff
 
 Transient cost of the whole macro
    A whole-macro transient took about 11 ms of CPU per time point with the default solver and a forced 50 ps step, which made a 3 us tuning run last more than ten minutes. The whole-circuit decks use KLU and let ngspice choose its step (about 9 ms per time point), because the edges already hold the step short where it matters.
+
+Corners and mismatch
+====================
+
+These notes record the failures met while the corners were closed. Figures come from schematic block benches run with ``signoff sim`` unless a note says otherwise.
+
+Front end
+---------
+
+Operating window at both extreme corners
+   The first cut left MT in triode at ss, -40 C, 1.62 V (-65 mV of headroom) and MP in triode at ff, 105 C, 1.98 V (-153 mV). MF became an nfet_01v8_lvt w=128 l=16 (W/L 8), the input pair a pfet_01v8_lvt w=200 l=4 in weak inversion and the tail a pfet_01v8 w=320 l=4 in weak inversion. The loop bench then gives 96 mV of headroom at ss (MT), 219 mV at tt (MB) and 89 mV at ff (MP).
+
+Second pole from a long input pair
+   An input pair of w=400 l=8 put 8.6 pF on S, which brought the loop's second pole close to its 1.5 MHz crossover and left 52 to 53 degrees of phase margin. The same W/L at l=4 has a quarter of that capacitance, and the loops keep 73 to 76 degrees at every corner with no compensation capacitor at X.
+
+Noise of the bias-line switches
+   A switch in series with a bias line passes its channel noise to the gate it feeds, unfiltered in band. A w=4 tail-line switch added 4.6 uV a side, and the nfet sink-line switches, almost off at ss, -40 C, added 20 uV each. The sink lines now hang off IBIAS through small res_high_po resistors, because MB may stay on in power-down while X is clamped, and the tail lines pass through nfet w=40 switches with pfet w=20 halves in parallel.
+
+Tail reference leg out of saturation
+   The tail diode sits at only 0.37 V at ss, -40 C, 1.62 V, and the leg's degeneration and its Vdsat must fit underneath. With 30 kOhm the leg left saturation and I0 fell by 7.5%. With 20 kOhm and weak-inversion lvt devices it keeps 62 mV of headroom.
+
+Slow tail lines after power-down
+   While the tail lines fall from VDD after release, the tail diode is too high for nfet switches at ss, -40 C, so the lines lagged. The pfet halves of the switches pass them, and because IBIAS starts at VDD the leg pulls hard at release. A block-level deck with replica loads settles the ring source currents within 1% in 0.74 us to 1.14 us after release. A tail of L=8 needed 2.3 us, so the tail stays at L=4.
+
+Leakage into IBIAS
+   The reference is now opened at the diode's foot by a stacked nfet, so IBIAS rises to VDD in power-down and carries 0.1 nA at ff, 105 C instead of 0.87 uA. Front end, mirrors and bias draw 0.85 nA together there (block-level transient).
+
+Channel noise of the tail
+   With the window fixed the noise row was 24.5 uV at ss, 105 C, and the tail's channel noise was one of the three largest terms (8.2 uV a side), because a tail in weak inversion has the highest gm for its current. About 0.8 kOhm of res_high_po in each tail's source, and twice that in the tail diode's so that the ratio holds, cuts MT to 4.4 uV a side for 32 mV of the tail's headroom at ss (65 mV left). The row fell to 23.6 uV at ss, 105 C, and MF and the ring's PMOS leg remain the largest terms (8.3 uV and 8.4 uV a side).
+
+Simulation time
+---------------
+
+Solver settings against simulated time
+   On a 2.2 us whole-macro run of the first cut at tt (four at once, 8 cores), KLU took 266 s of analysis, KLU with trtol=20 256 s, with reltol=3e-3 and trtol=10 261 s, and with abstol=1e-10, chgtol=1e-15 and vntol=1e-5 309 s. The ring frequency moved by at most 0.16% and the supply current by 0.1%. None of these is worth its risk, so the whole-circuit decks keep KLU's defaults and the CPU time is cut by shorter runs.
