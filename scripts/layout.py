@@ -796,8 +796,11 @@ def ring_stages(devices):
         placed.append(rows)
     width = max(max(row.x1 - row.x0 for row in rows) for rows in placed) + 2.0
     stage_tracks = []
+    # fold the ring, the first half in every other place and the rest on the way back,
+    # so that every link from a stage to the next is one or two places long
+    slots = list(range(0, STAGES, 2)) + list(range(STAGES - 1 - STAGES % 2, 0, -2))
     for k, rows in enumerate(placed):
-        centre = k * width + width / 2
+        centre = slots[k] * width + width / 2
         y = 0.0
         tracks = []
         for row in rows:
@@ -826,26 +829,33 @@ def ring_stages(devices):
         offsets[net] = snap(previous)
     assert previous < width - 1.0, "stage too narrow for its straps"
 
-    # links from each T to the next stage's input on two levels in turn, the last one wrapping round above
-    link = top + 0.8
-    levels = [link + (k % 2 if k < STAGES - 1 else 2) * TRACK_PITCH for k in range(STAGES)]
-    port_top = link + 2 * TRACK_PITCH + 0.6
-    strap_x = {}
+    # links from each T to the next stage's input, each on the lowest free level above the stages
+    strap_x = {(k, net): snap(slots[k] * width) + offset for k in range(STAGES) for net, offset in offsets.items()}
+    spans = []
+    for k in range(STAGES):
+        x_from, x_to = strap_x[(k, "T")], strap_x[((k + 1) % STAGES, "TIN")]
+        spans.append((min(x_from, x_to) - 0.3, max(x_from, x_to) + 0.3, k))
+    ends = []
+    level_of = {}
+    for x0, x1, k in sorted(spans):
+        free = [index for index, end in enumerate(ends) if end + 0.3 < x0]
+        index = free[0] if free else len(ends)
+        if index == len(ends):
+            ends.append(x1)
+        ends[index] = x1
+        level_of[k] = top + 0.8 + index * TRACK_PITCH
+    port_top = top + 0.8 + (len(ends) - 1) * TRACK_PITCH + 0.6
+    for x0, x1, k in spans:
+        level = level_of[k]
+        composite.shapes.rect(MET2, x0, level - TRACK / 2, x1, level + TRACK / 2)
+        composite.shapes.via2(strap_x[(k, "T")], level)
+        composite.shapes.via2(strap_x[((k + 1) % STAGES, "TIN")], level)
     for k, tracks in enumerate(stage_tracks):
-        for net, offset in offsets.items():
-            x = snap(k * width) + offset
-            strap_x[(k, net)] = x
-            reach = {"TIN": levels[(k - 1) % STAGES], "B": port_top, "T": port_top}.get(net)
-            composite.strap(net, x, tracks, y1=reach)
+        for net in offsets:
+            reach = {"TIN": level_of[(k - 1) % STAGES], "B": port_top, "T": port_top}.get(net)
+            composite.strap(net, strap_x[(k, net)], tracks, y1=reach)
         for net in ("B", "T"):
             composite.ports.append((f"{net}{k}", strap_x[(k, net)], port_top))
-    for k in range(STAGES):
-        x_from = strap_x[(k, "T")]
-        x_to = strap_x[((k + 1) % STAGES, "TIN")]
-        composite.shapes.rect(MET2, min(x_from, x_to) - 0.3, levels[k] - TRACK / 2, max(x_from, x_to) + 0.3,
-                              levels[k] + TRACK / 2)
-        composite.shapes.via2(x_from, levels[k])
-        composite.shapes.via2(x_to, levels[k])
 
     # supply and bias tracks run through every stage
     spans = {}
