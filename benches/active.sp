@@ -1,11 +1,15 @@
 * whole-circuit active current at mid-scale
 .include benches/harness.sp
 
-* The current is averaged over 20 clock periods from 2 us, after the wake-up.
-.param fs=40e6 vcm=0.6 vid=0 release=50n
+* The run starts from the active operating point, with the taps held in
+* alternate states so that each ring starts at once. The current is averaged
+* over 20 clock periods from 0.3 us.
+.param fs=40e6 vcm=0.6 vid=0
+.ic v(xadc.tp0)=0 v(xadc.tp1)={vdd} v(xadc.tp2)=0 v(xadc.tp3)={vdd} v(xadc.tp4)=0 v(xadc.tp5)={vdd} v(xadc.tp6)={vdd}
+.ic v(xadc.tn0)=0 v(xadc.tn1)={vdd} v(xadc.tn2)=0 v(xadc.tn3)={vdd} v(xadc.tn4)=0 v(xadc.tn5)={vdd} v(xadc.tn6)={vdd}
 
-* power-down released
-vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
+* power-down low throughout
+vpd pd_source 0 0
 
 * inputs at zero
 vinp inp_source 0 {vcm+vid/2}
@@ -13,11 +17,11 @@ vinn inn_source 0 {vcm-vid/2}
 
 .control
 save vsense_vdd#branch vsense_ib#branch
-tran 100p 2.5u
+tran 100p 0.8u
 
-* Average over whole clock periods after wake-up
-meas tran ivdd avg vsense_vdd#branch from=2u to=2.5u
-meas tran iib avg vsense_ib#branch from=2u to=2.5u
+* Average over whole clock periods
+meas tran ivdd avg vsense_vdd#branch from=0.3u to=0.8u
+meas tran iib avg vsense_ib#branch from=0.3u to=0.8u
 let idd = (ivdd + iib)*1e6
 let ivdd_ua = ivdd*1e6
 let iib_ua = iib*1e6

@@ -1,10 +1,15 @@
 * ring pulling near zero input
 .include spice/mkp_vco.sp
 
-* The rings run from the real front end and bias, without the sampler. Two
-* levels at -10% and +10% of full scale give the expected slope of the P-N
-* frequency difference, and +0.5% is held for 10 us to show any lock.
-.param vcm=0.6 full=0.2 release=50n first=2.5u second=3u stop=13u
+* The rings run from the real front end and bias, without the sampler, from the
+* active operating point with the taps held in alternate states so that each
+* ring starts at once. -10% and +10% of full scale give the expected slope of
+* the P-N frequency difference, then +0.5% is held for 10 us to show any lock.
+* The +10% window opens 0.4 us after its step, because a settling error of
+* 0.05% there moves the expected difference at +0.5% by a tenth.
+.param vcm=0.6 full=0.2 first=0.7u second=1.5u
+.ic v(tp0)=0 v(tp1)={vdd} v(tp2)=0 v(tp3)={vdd} v(tp4)=0 v(tp5)={vdd} v(tp6)={vdd}
+.ic v(tn0)=0 v(tn1)={vdd} v(tn2)=0 v(tn3)={vdd} v(tn4)=0 v(tn5)={vdd} v(tn6)={vdd}
 
 * supply
 vdd vdd 0 {vdd}
@@ -20,8 +25,8 @@ vinn inn_source 0 pwl(0 {vcm+0.05*full} {first} {vcm+0.05*full} {first+2n} {vcm-
 rinp inp_source inp 10k
 rinn inn_source inn 10k
 
-* power-down released
-vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
+* power-down low throughout
+vpd pd_source 0 0
 rpd pd_source pd 1k
 
 * front end and rings, crossed as in mkp_adc
@@ -68,7 +73,7 @@ atap [tp0 tn0] [dtp0 dtn0] tap_bridge
 
 .control
 save v(xp) v(xn)
-tran 100p 13u
+tran 100p 11.8u
 eprvcd dtp0 dtn0 > pulling.vcd
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time

@@ -19,12 +19,15 @@ def window_frequency(edges_ps, start_ps, end_ps):
 
 
 def expected_difference(low, high, test):
-    """Straight line through the (input, difference) pairs low and high, taken at the test input"""
+    """Slope between the (input, difference) pairs low and high, taken at the test input
+
+    The line is taken through zero: the two sides are drawn alike, and the mean of the short
+    reference windows carries a beat between the rings that is larger than any offset.
+    """
     (x_low, d_low), (x_high, d_high) = low, high
     if x_high == x_low:
         raise DumpError("the two reference inputs are equal")
-    slope = (d_high - d_low) / (x_high - x_low)
-    return d_low + slope * (test - x_low)
+    return (d_high - d_low) / (x_high - x_low) * test
 
 
 def parse_window(text):
@@ -57,8 +60,9 @@ def main(argv=None):
         windows = {role: parse_window(text) for role, text in
                    (("low", args.low), ("high", args.high), ("test", args.test))}
         # The dump's last stamp is its last event, a ring edge or two before the end of the run
-        if last < windows["test"][3] - 0.1e6:
-            raise DumpError(f"dump ends at {last * 1e-6:.3f} us, before the test window")
+        end = max(window[3] for window in windows.values())
+        if last < end - 0.1e6:
+            raise DumpError(f"dump ends at {last * 1e-6:.3f} us, before the last window")
         edges = {}
         for ring, name in zip(("p", "n"), args.taps):
             if name not in changes:
