@@ -13,25 +13,27 @@ F0 = 20e6
 SLOPE = 15e6
 
 
-def edges(sign, lock=None, end=13.0e-6):
+def edges(sign, lock=None, offset=0.0, end=13.0e-6):
     """Ring edges whose frequency is F0 plus or minus half of SLOPE times the input"""
     times = [1e-9]
     while times[-1] < end:
         now = times[-1]
         level = next(value for start, stop, value in LEVELS if start <= now < stop)
         frequency = F0 + sign * 0.5 * SLOPE * level
+        if level != 0.005:
+            frequency += 0.5 * offset
         if lock is not None and level == 0.005:
             frequency = F0 + sign * lock
         times.append(now + 1 / frequency)
     return times[:-1]
 
 
-def write_case(folder, lock=None, names=("dtp0", "dtn0"), cut=None):
+def write_case(folder, lock=None, names=("dtp0", "dtn0"), cut=None, offset=0.0):
     lines = ["$timescale 1 fs $end", f"$var wire 1 ! {names[0]} $end", f"$var wire 1 \" {names[1]} $end",
              "$enddefinitions $end", "$dumpvars", "0!", "0\"", "$end"]
     events = []
     for symbol, sign in (("!", 1), ("\"", -1)):
-        for t in edges(sign, lock):
+        for t in edges(sign, lock, offset):
             events.append((t, f"1{symbol}"))
             events.append((t + 10e-9, f"0{symbol}"))
     events.sort()
@@ -87,3 +89,11 @@ def test_missing_truncated_and_garbled_inputs_fail(tmp_path, capsys, monkeypatch
     (tmp_path / "pulling.vcd").write_text("$timescale 1 fs $end\n$var wire 1 ! dtp0 $end\n"
                                           "$enddefinitions $end\n#10\n1!\ngarbage\n")
     assert pulling_check.main(["pulling.vcd", *WINDOWS, "--taps", "dtp0", "dtn0"]) != 0
+
+
+def test_common_offset_of_the_references_is_not_taken(tmp_path, capsys, monkeypatch):
+    # Ring P alone runs 20 kHz fast in both reference windows: the slope is unchanged
+    write_case(tmp_path, offset=40e3)
+    _, figures = run(tmp_path, capsys, monkeypatch)
+    assert abs(figures["df_expected_khz"] - 75.0) < 0.5
+    assert abs(figures["pulling_ratio"] - 1.0) < 0.01
