@@ -20,8 +20,8 @@ def edges(sign, lock=None, offset=0.0, end=13.0e-6):
         now = times[-1]
         level = next(value for start, stop, value in LEVELS if start <= now < stop)
         frequency = F0 + sign * 0.5 * SLOPE * level
-        if level != 0.005:
-            frequency += 0.5 * offset
+        if level != 0.005 and sign > 0:
+            frequency += offset
         if lock is not None and level == 0.005:
             frequency = F0 + sign * lock
         times.append(now + 1 / frequency)
@@ -93,7 +93,7 @@ def test_missing_truncated_and_garbled_inputs_fail(tmp_path, capsys, monkeypatch
 
 def test_common_offset_of_the_references_is_not_taken(tmp_path, capsys, monkeypatch):
     # Ring P alone runs 20 kHz fast in both reference windows: the slope is unchanged
-    write_case(tmp_path, offset=40e3)
+    write_case(tmp_path, offset=20e3)
     _, figures = run(tmp_path, capsys, monkeypatch)
     assert abs(figures["df_expected_khz"] - 75.0) < 0.5
     assert abs(figures["pulling_ratio"] - 1.0) < 0.01
