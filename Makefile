@@ -40,7 +40,10 @@ signoff: all
 	signoff run signoff/adc.toml
 
 # Longer runs outside CI, whose figures the README records
-.PHONY: sampler crossed
+.PHONY: sampler crossed parts
+parts:
+	signoff sim signoff/adc.toml noise_parts headroom --schematic --corner tt,ss,ff -j 6 --out build/parts
+
 sampler:
 	signoff sim signoff/adc.toml sampler --corner tt,ss,ff -j 3 --out build/sampler
 

@@ -51,37 +51,8 @@ vhighn highn 0 {vdd-0.5}
 .control
 set noaskquit
 
-* sweep -FS, 0, +FS and keep the least Vds - Vdsat
-save all
-save @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-dc vip 0.5 0.7 0.1
-let h_mtp = 1000*(v(xgm.tp) - v(sp) - @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
-let h_mtn = 1000*(v(xgm.tn) - v(sn) - @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
-let h_mpp = 1000*(v(sp) - v(xp) - @m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_mpn = 1000*(v(sn) - v(xn) - @m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_mbp = 1000*(v(xp) - v(xgm.bp) - @m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_mbn = 1000*(v(xn) - v(xgm.bn) - @m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_mfp = 1000*(v(sp) - @m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_mfn = 1000*(v(sn) - @m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let ifp = 1e6*@m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifn = 1e6*@m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-print v(inp) v(sp) v(sn) v(xp) v(xn) ifp ifn
-print h_mtp h_mtn h_mpp h_mpn h_mbp h_mbn h_mfp h_mfn
-let headroom = 1e9
-set worstname = none
-foreach dev mtp mtn mpp mpn mbp mbn mfp mfn
-  let least = vecmin(h_$dev)
-  if least < headroom
-    let headroom = least
-    set worstname = $dev
-  end
-end
-echo "headroom_mv = $&headroom"
-echo "headroom_device: $worstname"
+* operating point at zero input, whose plot holds the results below
+op
 
 * loop gain at -FS, 0 and +FS, Middlebrook double injection at each X
 foreach level 0.5 0.6 0.7
@@ -101,7 +72,7 @@ foreach level 0.5 0.6 0.7
 end
 
 * combine the two injections, T = -A Zi / (Zi + Zo)
-setplot dc1
+setplot op1
 set levels = ( 0.5 0.5 0.6 0.6 0.7 0.7 )
 set sides = ( p n p n p n )
 let pmworst = 360
