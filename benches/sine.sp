@@ -1,10 +1,10 @@
 * whole-circuit sine with the logic
 .include benches/harness.sp
 
-* Reset is released at 100 ns and power-down at 200 ns, so the logic's
-* 96-sample reload ends at 2.6 us. The sine starts at 2.7 us and runs for half
-* of its period, from zero through both peaks of -1 dBFS.
-.param fs=40e6 vcm=0.6 full=0.2 release=0.2u start=2.7u
+* Reset is released at 100 ns and power-down at 100 ns, so the logic's 96-sample
+* reload ends at 2.5 us. The sine starts at 2.6 us and runs for half of its
+* period, from zero through the positive peak of -1 dBFS and back.
+.param fs=40e6 vcm=0.6 full=0.2 release=0.1u start=2.6u
 
 * power-down released
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
@@ -25,7 +25,7 @@ alogic [dclk drst_n dpd dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0 dqp6 dqp5 dqp4 dqp3 d
 
 .control
 save v(xadc.xp) v(xadc.xn)
-tran 100p 7.7u
+tran 100p 7.6u
 eprvcd ck tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 code_n3 code_n2 code_n1 code_n0 code_p3 code_p2 code_p1 code_p0 > sine.vcd
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time

@@ -3,7 +3,8 @@
 
 * The run starts from the active operating point, with the taps held in
 * alternate states so that each ring starts at once. -FS is measured from
-* 0.2 us and +FS from 0.25 us after the step, once the front end has crossed it.
+* 0.2 us, and +FS from 0.55 us after the step, because X slews at about 0.26 V/us
+* (10 uA of sink current into 38 pF of gates) and settles after about 0.45 us.
 .param fs=40e6 vcm=0.6 full=0.2 step=0.6u
 .ic v(xadc.tp0)=0 v(xadc.tp1)={vdd} v(xadc.tp2)=0 v(xadc.tp3)={vdd} v(xadc.tp4)=0 v(xadc.tp5)={vdd} v(xadc.tp6)={vdd}
 .ic v(xadc.tn0)=0 v(xadc.tn1)={vdd} v(xadc.tn2)=0 v(xadc.tn3)={vdd} v(xadc.tn4)=0 v(xadc.tn5)={vdd} v(xadc.tn6)={vdd}
@@ -17,7 +18,7 @@ vinn inn_source 0 pwl(0 {vcm+full/2} {step} {vcm+full/2} {step+2n} {vcm-full/2})
 
 .control
 save v(vdd) v(xadc.tp0) v(xadc.tn0)
-tran 100p 1.1u
+tran 100p 1.4u
 let half = vecmax(v(vdd))/2
 
 * Measure each ring over three periods in each window.
@@ -34,17 +35,17 @@ meas tran p1a when v(xadc.tp0)=half rise=1 from=0.2u
 meas tran p1b when v(xadc.tp0)=half rise=4 from=0.2u
 meas tran n1a when v(xadc.tn0)=half rise=1 from=0.2u
 meas tran n1b when v(xadc.tn0)=half rise=4 from=0.2u
-meas tran p3a when v(xadc.tp0)=half rise=1 from=0.85u
-meas tran p3b when v(xadc.tp0)=half rise=4 from=0.85u
-meas tran n3a when v(xadc.tn0)=half rise=1 from=0.85u
-meas tran n3b when v(xadc.tn0)=half rise=4 from=0.85u
+meas tran p3a when v(xadc.tp0)=half rise=1 from=1.15u
+meas tran p3b when v(xadc.tp0)=half rise=4 from=1.15u
+meas tran n3a when v(xadc.tn0)=half rise=1 from=1.15u
+meas tran n3b when v(xadc.tn0)=half rise=4 from=1.15u
 
 * Every window must hold its three periods before the level ends
 let ok = 1
-if p1a < 0.2u or p1b > 0.6u or n1a < 0.2u or n1b > 0.6u
+if p1a < 0.2u or p1b > 0.6u or n1a < 0.2u or n1b > 0.6u or p1b <= p1a or n1b <= n1a
   let ok = 0
 end
-if p3a < 0.85u or p3b > 1.1u or n3a < 0.85u or n3b > 1.1u
+if p3a < 1.15u or p3b > 1.4u or n3a < 1.15u or n3b > 1.4u or p3b <= p3a or n3b <= n3a
   let ok = 0
 end
 if ok = 0
