@@ -3,9 +3,9 @@
 PYTHON ?= python3
 RTL := rtl/mkp_phase.sv rtl/mkp_digital.sv rtl/mkp_cosim.sv
 
-.PHONY: all rtl tables test signoff clean
+.PHONY: all rtl tables replica test signoff clean
 
-all: rtl tables
+all: rtl tables replica
 
 # Logic for co-simulation
 rtl: build/rtl/mkp_cosim.vvp
@@ -13,6 +13,12 @@ rtl: build/rtl/mkp_cosim.vvp
 build/rtl/mkp_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Ring source replica for the front-end benches
+replica: build/replica/mkp_ring_sources.sp
+
+build/replica/mkp_ring_sources.sp: scripts/ring_replica.py spice/mkp_ring.sp
+	$(PYTHON) scripts/ring_replica.py --ring spice/mkp_ring.sp --out $@
 
 # Sizing tables at tt, ss and ff
 tables: build/tables/stage_delay_ff.csv

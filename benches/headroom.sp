@@ -29,22 +29,13 @@ vtn xn xnr dc 0 ac 0
 itn 0 xnr dc 0 ac 0
 
 * ring source replica, one set a side, gates on X
-* nfet source through its cascode into the falling-ramp rail
-vcas cas 0 0.9
-xmsnp cascp xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmscp lowp cas cascp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmsnn cascn xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmscn lown cas cascn 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* static PMOS leg, 1:4 into the rising-ramp source
-xmlnp gatep xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspp highp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xmlnn gaten xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspn highn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-* rails held by the sense sources
-vlowp lowp 0 0.5
-vlown lown 0 0.5
+* cut from mkp_ring by scripts/ring_replica.py (make replica)
+.include build/replica/mkp_ring_sources.sp
+xringp vdd 0 xn lown highn mkp_ring_sources
+xringn vdd 0 xp lowp highp mkp_ring_sources
+* rails held at mid-ramp levels
+vlowp lowp 0 0.8
+vlown lown 0 0.8
 vhighp highp 0 {vdd-0.5}
 vhighn highn 0 {vdd-0.5}
 

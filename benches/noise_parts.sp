@@ -22,23 +22,14 @@ xgm vdd 0 inp inn sp sn xp xn pbp pbn nbp nbn mkp_gm
 xmir vdd 0 sp sn xp xn pd mkp_mirror
 
 * ring source replica, one set a side, gates on X
-* Ring P runs from XN and ring N from XP, as in the macro, so the names follow the rings.
-* nfet source through its cascode into the falling-ramp rail
-vcas cas 0 0.9
-xmsnp cascp xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmscp senselowp cas cascp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmsnn cascn xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmscn senselown cas cascn 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* static PMOS leg, 1:4 into the rising-ramp source
-xmlnp gatep xn 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmlpp gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspp sensehighp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xmlnn gaten xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmlpn gaten gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmspn sensehighn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-* rails held by the sense sources
-vlowp lowp 0 0.5
-vlown lown 0 0.5
+* Ring P runs from XN and ring N from XP, as in the macro, so the names follow the
+* rings. The replica is cut from mkp_ring by scripts/ring_replica.py (make replica).
+.include build/replica/mkp_ring_sources.sp
+xringp vdd 0 xn senselowp sensehighp mkp_ring_sources
+xringn vdd 0 xp senselown sensehighn mkp_ring_sources
+* rails held by the sense sources, at mid-ramp levels
+vlowp lowp 0 0.8
+vlown lown 0 0.8
 vhighp highp 0 {vdd-0.5}
 vhighn highn 0 {vdd-0.5}
 vsnp senselowp lowp 0
@@ -55,7 +46,7 @@ bring ring 0 v = 1e6*(i(vsnn) + i(vspn) - i(vsnp) - i(vspp))
 set noaskquit
 
 * replica devices, as placed above
-set replica = ( .m.xmsnp.msky130_fd_pr__nfet_01v8_lvt .m.xmsnn.msky130_fd_pr__nfet_01v8_lvt .m.xmscp.msky130_fd_pr__nfet_01v8_lvt .m.xmscn.msky130_fd_pr__nfet_01v8_lvt .m.xmlnp.msky130_fd_pr__nfet_01v8_lvt .m.xmlnn.msky130_fd_pr__nfet_01v8_lvt .m.xmlpp.msky130_fd_pr__pfet_01v8_lvt .m.xmlpn.msky130_fd_pr__pfet_01v8_lvt .m.xmspp.msky130_fd_pr__pfet_01v8_lvt .m.xmspn.msky130_fd_pr__pfet_01v8_lvt )
+set replica = ( .m.xringp.xmsn.msky130_fd_pr__nfet_01v8_lvt .m.xringp.xmcs.msky130_fd_pr__nfet_01v8 .m.xringp.xmka.msky130_fd_pr__nfet_01v8_lvt .m.xringp.xml.msky130_fd_pr__nfet_01v8_lvt .m.xringp.xmlp.msky130_fd_pr__pfet_01v8_lvt .m.xringp.xmsp.msky130_fd_pr__pfet_01v8_lvt .m.xringp.xmpb.msky130_fd_pr__pfet_01v8_lvt .m.xringp.xmcr.msky130_fd_pr__nfet_01v8 .m.xringp.xmcc.msky130_fd_pr__pfet_01v8_lvt .m.xringn.xmsn.msky130_fd_pr__nfet_01v8_lvt .m.xringn.xmcs.msky130_fd_pr__nfet_01v8 .m.xringn.xmka.msky130_fd_pr__nfet_01v8_lvt .m.xringn.xml.msky130_fd_pr__nfet_01v8_lvt .m.xringn.xmlp.msky130_fd_pr__pfet_01v8_lvt .m.xringn.xmsp.msky130_fd_pr__pfet_01v8_lvt .m.xringn.xmpb.msky130_fd_pr__pfet_01v8_lvt .m.xringn.xmcr.msky130_fd_pr__nfet_01v8 .m.xringn.xmcc.msky130_fd_pr__pfet_01v8_lvt )
 
 * front-end, bias and reference devices
 set frontend = ( .m.xgm.xmtp.msky130_fd_pr__pfet_01v8 .m.xgm.xmtn.msky130_fd_pr__pfet_01v8 .m.xgm.xmpp.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmpn.msky130_fd_pr__pfet_01v8_lvt .m.xgm.xmbp.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmbn.msky130_fd_pr__nfet_01v8_lvt .m.xgm.xmkp.msky130_fd_pr__nfet_01v8 .m.xgm.xmkq.msky130_fd_pr__nfet_01v8 .m.xgm.xmkn.msky130_fd_pr__nfet_01v8 .m.xgm.xmkm.msky130_fd_pr__nfet_01v8 .m.xmir.xmfp.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt .m.xmir.xmdp.msky130_fd_pr__nfet_01v8 .m.xmir.xmdn.msky130_fd_pr__nfet_01v8 .m.xbias.xmn0.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf0.msky130_fd_pr__nfet_01v8 .m.xbias.xmk0.msky130_fd_pr__nfet_01v8 .m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt .m.xbias.xmf1.msky130_fd_pr__nfet_01v8 .m.xbias.xmk1.msky130_fd_pr__nfet_01v8 .m.xbias.xmpd.msky130_fd_pr__pfet_01v8 .m.xbias.xmspp.msky130_fd_pr__nfet_01v8 .m.xbias.xmspn.msky130_fd_pr__nfet_01v8 .m.xbias.xmtpp.msky130_fd_pr__pfet_01v8 .m.xbias.xmtpn.msky130_fd_pr__pfet_01v8 .m.xbias.xmupp.msky130_fd_pr__pfet_01v8 .m.xbias.xmupn.msky130_fd_pr__pfet_01v8 .m.xbias.xmip.msky130_fd_pr__pfet_01v8_hvt .m.xbias.xmin.msky130_fd_pr__nfet_01v8 .m.xmrs.msky130_fd_pr__pfet_01v8 .m.xmrd.msky130_fd_pr__pfet_01v8 )

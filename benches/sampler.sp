@@ -1,22 +1,28 @@
 * sampler dead band by bisection
 .include spice/mkp_sampler.sp
 
-* The starved node ramps over the supply in tramp, as in the ring at 30 uA.
+* The starved node ramps over the supply in tramp, as in the ring at 30 uA. The tap
+* wiring loads are those of the drawn ring (about 20 fF on T and 14 fF on B).
 * The clock driver gives CK a first decision at 1 ns and the judged one at 5 ns,
 * and the capture edge comes 12.5 ns after the judged one.
 .param tramp=7.2n tedge=5n rising=1
 
-* tap pair as in the ring, the starved node replaced by a ramp
+* tap pair as in the ring: detector, buffer and the two tap inverters, the
+* starved node replaced by a ramp and the next stage's switch gates by a load
 .subckt tapdriver VDD VSS S T B
-XI1P B S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI1N B S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2P T B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2N T B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNXP next T VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNXN next T VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN N S VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP N S VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJN M N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJP M N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBN B M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP B M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN T B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP T B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNXN VSS T VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNXP VDD T VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CS S VSS 20f
-CW T VSS 2f
-CWB B VSS 2f
+CW T VSS 20f
+CWB B VSS 14f
 .ends tapdriver
 
 * supplies
