@@ -742,8 +742,16 @@ class Composite:
         (self.x0, self.y0), (self.x1, self.y1) = self.shapes.cell.bounding_box()
 
 
+# Ramp capacitors get rows of their own below the resistor, so that the logic rows stay
+# low and the detector output, the buffers and the taps stay short. Stage fingers are
+# cut to at most STAGE_FINGER wide for the same reason.
+RAMP_CAPACITORS = {"XMCN", "XMCP"}
+STAGE_ROWS = ["ncap", "pcap", "res", "n", "p"]
+STAGE_FINGER = 2.1
+
+
 def ring_stages(devices):
-    """Seven like stages side by side, each its resistors, nfets and pfets in rows, taps on straps in stage order"""
+    """Seven like stages side by side, each its capacitors, resistor, nfets and pfets in rows, taps on straps in stage order"""
     members = [sorted((n for n in devices if re.fullmatch(rf"X[MR][A-Z]*{k}", n)), key=lambda n: n[:-1])
                for k in range(STAGES)]
     stage_devices = []
@@ -751,7 +759,8 @@ def ring_stages(devices):
     for k, names in enumerate(members):
         local = {}
         for name in names:
-            device = dict(devices[name], fingers=int(devices[name]["nf"]))
+            fingers = max(int(devices[name]["nf"]), math.ceil(devices[name]["w"] / STAGE_FINGER - 1e-6))
+            device = dict(devices[name], fingers=fingers, base=name[:-1])
             device["nets"] = [stage_net(net, k) for net in device["nets"]]
             globals_ |= {net for net in devices[name]["nets"] if stage_net(net, k) == net}
             for terminal in "dgs":
@@ -761,17 +770,20 @@ def ring_stages(devices):
         stage_devices.append(local)
 
     def kind(device):
-        return "res" if device["model"].startswith("res") else FLAVOURS[device["model"]]["p"]
+        if device["model"].startswith("res"):
+            return "res"
+        polarity = "p" if FLAVOURS[device["model"]]["p"] else "n"
+        return polarity + ("cap" if device["base"] in RAMP_CAPACITORS else "")
 
     def row_nets(local, row_kind):
         names = [n for n, d in local.items() if kind(d) == row_kind]
         if row_kind == "res":
             return names, ["VSS"] + [local[n]["nets"][1] for n in names], [local[n]["nets"][0] for n in names]
-        tap = "VDD" if row_kind else "VSS"
+        tap = "VDD" if row_kind.startswith("p") else "VSS"
         return names, [tap] + [local[n][t] for n in names for t in "sd"], [local[n]["g"] for n in names]
 
     # track order shared by every stage
-    kinds = [k for k in ("res", False, True) if any(kind(d) == k for local in stage_devices for d in local.values())]
+    kinds = [k for k in STAGE_ROWS if any(kind(d) == k for local in stage_devices for d in local.values())]
     orders = {}
     for local in stage_devices:
         for row_kind in kinds:
@@ -789,8 +801,8 @@ def ring_stages(devices):
             if row_kind == "res":
                 drawn = res_row(f"stage{k}", local, [(n, local[n]["nets"][1], local[n]["nets"][0]) for n in names])
             else:
-                well = "VDD" if row_kind else None
-                tap = "VDD" if row_kind else "VSS"
+                tap = "VDD" if row_kind.startswith("p") else "VSS"
+                well = tap if row_kind.startswith("p") else None
                 drawn = mos_row(f"stage{k}", local, [(well, tap, chain(local, names))])
             rows.append(Row(drawn, orders[(row_kind, "bottom")], orders[(row_kind, "top")], reserve=True))
         placed.append(rows)
@@ -831,9 +843,19 @@ def ring_stages(devices):
 
     # links from each T to the next stage's input, each on the lowest free level above the stages
     strap_x = {(k, net): snap(slots[k] * width) + offset for k in range(STAGES) for net, offset in offsets.items()}
+    # A link shorter than the longest runs on past one of its ends, inside the array, so
+    # that every tap carries the same length of wire.
+    links = [(strap_x[(k, "T")], strap_x[((k + 1) % STAGES, "TIN")]) for k in range(STAGES)]
+    longest = max(abs(x_to - x_from) for x_from, x_to in links)
+    inside = (min(strap_x.values()), max(strap_x.values()))
     spans = []
-    for k in range(STAGES):
-        x_from, x_to = strap_x[(k, "T")], strap_x[((k + 1) % STAGES, "TIN")]
+    for k, (x_from, x_to) in enumerate(links):
+        direction = 1 if x_to > x_from else -1
+        extra = longest - abs(x_to - x_from)
+        if inside[0] <= x_to + direction * extra <= inside[1]:
+            x_to += direction * extra
+        else:
+            x_from -= direction * extra
         spans.append((min(x_from, x_to) - 0.3, max(x_from, x_to) + 0.3, k))
     ends = []
     level_of = {}
@@ -886,8 +908,8 @@ def mkp_ring():
     for key in sorted(groups, key=lambda k: (k[0], -k[2] if len(k) > 1 else 0)):
         names = groups[key]
         polarity = key[0]
-        tap = "VDD" if polarity else "VSS"
-        well = "VDD" if polarity else None
+        tap = devices[names[0]]["b"]
+        well = tap if polarity else None
         blocks = centroid_rows(devices, names) if len(key) > 1 and len(names) > 1 else [chain(devices, names)]
         for fingers in blocks:
             rows.append(Row(mos_row("sources", devices, [(well, tap, fingers)]), [tap]))
