@@ -742,107 +742,446 @@ class Composite:
         (self.x0, self.y0), (self.x1, self.y1) = self.shapes.cell.bounding_box()
 
 
-# Ramp capacitors get rows of their own below the resistor, so that the logic rows stay
-# low and the detector output, the buffers and the taps stay short. Stage fingers are
-# cut to at most STAGE_FINGER wide for the same reason.
-RAMP_CAPACITORS = {"XMCN", "XMCP"}
-STAGE_ROWS = ["ncap", "pcap", "res", "n", "p"]
+# Stage logic as one strip in the manner of a standard cell: nfets below, pfets above,
+# each gate a poly line through both with its contact in the band between them, so that
+# N, M, B and T each stay within a few microns.
+BAND = 1.0           # from the top of the nfets to the bottom of the pfets
+RAIL_GAP = 0.4       # diffusion to the li rails
+OUTPUT_STRIP = 0.86  # a strip with a column through the band, less the gate length
+
+
+def logic_sections(local):
+    """Sections of the strip, each a list of strips (n net, p net) and gates (nfet, pfet) in turn"""
+    by_base = {device["base"]: name for name, device in local.items()}
+
+    def get(base):
+        return by_base.get(base)
+
+    sections = []
+    hold = get("XMH")
+    if hold and FLAVOURS[local[hold]["model"]]["p"]:
+        columns = [(None, "VDD")]
+        for index in range(local[hold]["fingers"]):
+            columns += [(None, hold), (None, "S" if index % 2 == 0 else "VDD")]
+        sections.append(columns)
+    elif hold:
+        columns = [("VSS", None)]
+        for index in range(local[hold]["fingers"]):
+            columns += [(hold, None), ("S" if index % 2 == 0 else "VSS", None)]
+        sections.append(columns)
+    sections.append([("S", "S"), (get("XMNK"), get("XMPK")), ("KN", "KP"), (get("XMNG"), get("XMPG")), ("VSS", "VDD")])
+    sections.append([("VSS", "VDD"), (get("XMIN"), get("XMIP")), ("N", "N")])
+    sections.append([("VSS", "VDD"), (get("XMJN"), get("XMJP")), ("M", "M")])
+    sections.append([("VSS", "VDD"), (get("XMBN"), get("XMBP")), ("B", "B")])
+    sections.append([("VSS", "VDD"), (get("XMTN"), get("XMTP")), ("T", "T")])
+    for columns in sections:
+        for index in range(1, len(columns), 2):
+            for side, name in enumerate(columns[index]):
+                if name:
+                    nets = {columns[index - 1][side], columns[index + 1][side]}
+                    assert nets == {local[name]["s"], local[name]["d"]}, f"{name} between {nets}"
+                    assert local[name]["fingers"] == 1 or name == hold, f"{name} needs one finger"
+    return sections
+
+
+def logic_row(name, local):
+    """The stage's detector, keepers, hold, buffers and tap driver as one strip"""
+    shapes = Shapes(name)
+    sections = logic_sections(local)
+
+    def width(name):
+        device = local[name]
+        return snap(device["w"] / device["fingers"])
+
+    def head(length):
+        return max(length, 0.29)
+
+    def base_strip(length):
+        pad = max(head(length) + 0.06, 0.35)
+        return max(0.29, snap(0.21 + head(length) - length), snap(0.17 + pad - length), snap(0.14 + 0.32 - length))
+
+    n_height = max(width(d[0]) for columns in sections for d in columns[1::2] if d[0])
+    p_height = max(width(d[1]) for columns in sections for d in columns[1::2] if d[1])
+    pb = BAND
+    vss_rail = -n_height - RAIL_GAP - 0.29
+    vdd_rail = pb + p_height + RAIL_GAP
+    head_y0, head_y1 = 0.31, 0.69
+    pad_y0, pad_y1 = 0.385, 0.615
+    band_y = 0.5
+
+    bottom_pins = []
+    top_pins = []
+    lvt_runs = {0: [], 1: []}
+    x = 0.0
+
+    # side ties, a substrate stripe below the band and a well stripe above
+    def side_ties(x):
+        attach = tap_stripe(shapes, x + 0.145, vss_rail, 0.0, False)
+        bottom_pins.append(Pin("VSS", x + 0.145, attach))
+        shapes.rect(TAP, x, pb, x + 0.29, vdd_rail + 0.29)
+        shapes.rect(NSDM, x - 0.125, pb - 0.125, x + 0.415, vdd_rail + 0.29 + 0.125)
+        shapes.cuts(LICON, 0.17, 0.17, x + 0.06, pb + 0.1, x + 0.23, vdd_rail + 0.19)
+        shapes.rect(LI, x + 0.06, pb + 0.02, x + 0.23, vdd_rail + 0.27)
+        shapes.cuts(MCON, 0.17, 0.19, x + 0.06, pb + 0.1, x + 0.23, vdd_rail + 0.19)
+        shapes.rect(MET1, x + 0.015, pb + 0.07, x + 0.275, vdd_rail + 0.22)
+        top_pins.append(Pin("VDD", x + 0.145, vdd_rail + 0.22))
+
+    strip_x0 = x
+    side_ties(x)
+    x += 0.29 + RAIL_GAP
+    n_spans = []
+    p_spans = []
+    heads = []
+    columns_drawn = []
+    for columns in sections:
+        gates = columns[1::2]
+        lengths = [max(local[d]["l"] for d in gate if d) for gate in gates]
+        n_width = max((width(g[0]) for g in gates if g[0]), default=None)
+        p_width = max((width(g[1]) for g in gates if g[1]), default=None)
+        section_x0 = x
+        strips = []
+        for index in range(0, len(columns), 2):
+            neighbours = [lengths[i] for i in (index // 2 - 1, index // 2) if 0 <= i < len(lengths)]
+            strip = max(base_strip(length) for length in neighbours)
+            n_net, p_net = columns[index]
+            if n_net not in (None, "VSS", "KN") or p_net not in (None, "VDD", "KP"):
+                strip = max(strip, snap(OUTPUT_STRIP - min(neighbours)))
+            strips.append((x, x + strip, n_net, p_net))
+            x += strip
+            if index // 2 < len(gates):
+                columns_drawn.append((x, lengths[index // 2], gates[index // 2]))
+                x += lengths[index // 2]
+        if n_width:
+            shapes.rect(DIFF, section_x0, -n_width, x, 0)
+            n_spans.append((section_x0, x))
+        if p_width:
+            shapes.rect(DIFF, section_x0, pb, x, pb + p_width)
+            p_spans.append((section_x0, x))
+
+        # strip contacts; supply strips reach their rail in li
+        for strip_x0_, strip_x1, n_net, p_net in strips:
+            centre = (strip_x0_ + strip_x1) / 2
+            ends = {}
+            for side, net, y0, y1 in ((0, n_net, -(n_width or 0), 0), (1, p_net, pb, pb + (p_width or 0))):
+                if not net or net in ("KN", "KP"):
+                    continue
+                shapes.cuts(LICON, 0.17, 0.17, centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1)
+                if net in ("VSS", "VDD"):
+                    rail = (vss_rail + 0.06, y1 - 0.02) if side == 0 else (y0 + 0.02, vdd_rail + 0.23)
+                    shapes.rect(LI, centre - 0.085, rail[0], centre + 0.085, rail[1])
+                    continue
+                shapes.rect(LI, centre - 0.085, y0 + 0.02, centre + 0.085, y1 - 0.02)
+                shapes.cuts(MCON, 0.17, 0.19, centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1)
+                ends[side] = (y0 + 0.04, y1 - 0.04)
+            if 0 in ends and 1 in ends:
+                shapes.rect(MET1, centre - 0.13, ends[0][0], centre + 0.13, ends[1][1])
+            for side, (y0, y1) in ends.items():
+                shapes.rect(MET1, centre - 0.13, y0, centre + 0.13, y1)
+            columns_drawn.append((centre, None, (n_net if 0 in ends else None, p_net if 1 in ends else None)))
+        x += 0.27 + 0.2
+
+    # gates, each a poly line through the band with its contact in the band
+    for gate_x, length, (n_name, p_name) in [c for c in columns_drawn if c[1] is not None]:
+        centre = gate_x + length / 2
+        size = head(length)
+        for side, name in ((0, n_name), (1, p_name)):
+            if not name:
+                continue
+            device = local[name]
+            own = device["l"]
+            if side == 0:
+                shapes.rect(POLY, centre - own / 2, -width(name) - 0.13, centre + own / 2, head_y0)
+            else:
+                shapes.rect(POLY, centre - own / 2, head_y1, centre + own / 2, pb + width(name) + 0.13)
+            vt = FLAVOURS[device["model"]]["vt"]
+            if vt:
+                y0, y1 = (-width(name), 0) if side == 0 else (pb, pb + width(name))
+                lvt_runs[side].append((centre - own / 2, centre + own / 2, y0, y1))
+        # one contact at the centre of a long gate keeps its pad clear of the next column
+        shapes.rect(POLY, centre - size / 2, head_y0, centre + size / 2, head_y1)
+        shapes.rect(LICON, centre - 0.085, 0.415, centre + 0.085, 0.585)
+        shapes.rect(LI, centre - 0.175, 0.415, centre + 0.175, 0.585)
+        shapes.rect(MCON, centre - 0.085, 0.415, centre + 0.085, 0.585)
+        shapes.rect(MET1, centre - 0.145, pad_y0, centre + 0.145, pad_y1)
+        net = local[n_name or p_name]["g"]
+        heads.append((net, centre, n_name, p_name))
+    heads_x = [h[1] for h in heads]
+    shapes.rect(NPC, min(heads_x) - 0.5, 0.315, max(heads_x) + 0.5, 0.685)
+
+    x += RAIL_GAP - 0.47
+    side_ties(x)
+    strip_x1 = x + 0.29
+
+    # rails in li, so that risers cross them
+    for y0, implant in ((vss_rail, PSDM), (vdd_rail, NSDM)):
+        shapes.rect(TAP, strip_x0, y0, strip_x1, y0 + 0.29)
+        shapes.rect(implant, strip_x0 - 0.125, y0 - 0.125, strip_x1 + 0.125, y0 + 0.415)
+        shapes.cuts(LICON, 0.17, 0.17, strip_x0 + 0.6, y0 + 0.06, strip_x1 - 0.6, y0 + 0.23)
+        shapes.rect(LI, strip_x0 + 0.06, y0 + 0.06, strip_x1 - 0.06, y0 + 0.23)
+
+    # implants and the well
+    n_x0, n_x1 = min(s[0] for s in n_spans), max(s[1] for s in n_spans)
+    p_x0, p_x1 = min(s[0] for s in p_spans), max(s[1] for s in p_spans)
+    shapes.rect(NSDM, n_x0 - 0.125, -n_height - 0.125, n_x1 + 0.125, 0.125)
+    shapes.rect(PSDM, p_x0 - 0.125, pb - 0.125, p_x1 + 0.125, pb + p_height + 0.125)
+    for side, runs in lvt_runs.items():
+        if runs:
+            x0, x1 = min(r[0] for r in runs) - 0.18, max(r[1] for r in runs) + 0.18
+            for gate_x, length, gate in columns_drawn:
+                name = gate[side] if length is not None else None
+                if name and not FLAVOURS[local[name]["model"]]["vt"]:
+                    assert gate_x + length + 0.18 <= x0 or gate_x - 0.18 >= x1, f"{name} under the lvt implant"
+            shapes.rect(LVTN, x0, min(r[2] for r in runs) - 0.18, x1, max(r[3] for r in runs) + 0.18)
+    shapes.rect(NWELL, strip_x0 - WELL_MARGIN, pb - 0.5, strip_x1 + WELL_MARGIN, vdd_rail + 0.29 + WELL_MARGIN)
+
+    # wiring: outputs feed the next section's gate across the band, N and S jump in met2
+    strips_by_net = {}
+    for centre, length, nets in columns_drawn:
+        if length is None:
+            for side, net in enumerate(nets):
+                if net:
+                    strips_by_net.setdefault(net, []).append((centre, side))
+    heads_by_net = {}
+    for net, centre, n_name, p_name in heads:
+        heads_by_net.setdefault(net, []).append((centre, n_name, p_name))
+
+    def column(net):
+        both = [c for c, side in strips_by_net[net] if side == 0 and (c, 1) in strips_by_net[net]]
+        return both[0]
+
+    # M and B reach the next gate along the band
+    for net in ("M", "B"):
+        source = column(net)
+        target = [c for c, _, _ in heads_by_net[net]][0]
+        shapes.rect(MET1, source - 0.13, pad_y0, target, pad_y1)
+
+    # N reaches its buffer along the band and its keepers over the pfets in met2
+    source = column("N")
+    buffer = max(c for c, _, _ in heads_by_net["N"])
+    keeper = min(c for c, _, _ in heads_by_net["N"])
+    shapes.rect(MET1, source - 0.13, pad_y0, buffer, pad_y1)
+    jump_y = pb + 0.7
+    shapes.rect(MET1, keeper - 0.13, pad_y0, keeper + 0.13, jump_y + 0.16)
+    shapes.via1(keeper, jump_y)
+    shapes.via1(source, jump_y)
+    shapes.rect(MET2, keeper - 0.16, jump_y - 0.13, source + 0.16, jump_y + 0.13)
+
+    # S reaches the detector gate under the nfets in met2
+    s_column = column("S")
+    detector = [c for c, _, _ in heads_by_net["S"]][0]
+    jump_y = -0.2
+    shapes.rect(MET1, detector - 0.13, jump_y - 0.16, detector + 0.13, pad_y1)
+    shapes.via1(detector, jump_y)
+    shapes.via1(s_column, jump_y)
+    shapes.rect(MET2, s_column - 0.16, jump_y - 0.13, detector + 0.16, jump_y + 0.13)
+
+    # the hold device's strip joins S beside the band
+    for centre, side in strips_by_net["S"]:
+        if centre != s_column:
+            y = -0.2 if side == 0 else pb + 0.2
+            shapes.rect(MET1, centre - 0.13, y - 0.13, s_column + 0.13, y + 0.13)
+
+    # pins: S down, T and B up, gate inputs from their contacts
+    bottom_pins.append(Pin("S", s_column, -min(0.42, n_height) + 0.07, width=0.26))
+    for net in ("T", "B"):
+        top_pins.append(Pin(net, column(net), pb + 0.07, width=0.26))
+    for net, centre, n_name, p_name in heads:
+        if net == "TIN":
+            top_pins.append(Pin(net, centre, pad_y0, width=0.26))
+        elif net in ("PD", "PDB"):
+            if p_name:
+                bottom_pins.append(Pin(net, centre, pad_y1, width=0.26))
+            else:
+                top_pins.append(Pin(net, centre, pad_y0, width=0.26))
+    return shapes, bottom_pins, top_pins, vss_rail, vdd_rail + 0.29
+
+
+# Stage floorplan, bottom up. Each row lists its devices in order as (device, net on the
+# left of its first finger, fingers taken or None for the rest); a device's fingers alternate
+# so that they share strips. The ramp capacitors and the ramp pfets stand at the resistor's C
+# end, the switches and the logic at its S end, and the detector, the buffers and the tap
+# drivers lie in the same order in the nfet and pfet rows so that N, M, B and T stay short.
+STAGE_PLAN = [
+    ("ncap", [("XMCN", "VSS", None)]),
+    ("pcap", [("XMPA", "C", 1), ("XMPR", "U", None), ("XMPA", "U", None), ("XMCP", "VDD", None)]),
+    ("res", []),
+    ("n", [("XMNR", "VL", None), ("XMNA", "D", None)]),
+    ("logic", []),
+]
+LOGIC_DEVICES = {"XMH", "XMNK", "XMPK", "XMNG", "XMPG", "XMIN", "XMIP", "XMJN", "XMJP", "XMBN", "XMBP", "XMTN", "XMTP"}
 STAGE_FINGER = 2.1
+STAGE_ROW_GAP = 0.6
+# nets that run through every stage, outermost in each channel
+STAGE_GLOBALS = ["VSS", "VDD", "VL", "VH", "PD", "PDB"]
+
+
+def plan_fingers(local, plan, polarity):
+    """Fingers of a row in the planned order, each oriented by the net on its left"""
+    by_base = {device["base"]: name for name, device in local.items()
+               if not device["model"].startswith("res") and FLAVOURS[device["model"]]["p"] == polarity}
+    left_over = {by_base[base]: local[by_base[base]]["fingers"] for base, _, _ in plan if base in by_base}
+    fingers = []
+    for base, left, count in plan:
+        name = by_base.get(base)
+        if name is None:
+            continue
+        for _ in range(left_over[name] if count is None else count):
+            device = local[name]
+            assert left in (device["s"], device["d"]), f"{name} has no {left}"
+            flip = device["d"] == left
+            fingers.append((name, flip))
+            left = finger_nets(device, flip)[1]
+            left_over[name] -= 1
+    assert not any(left_over.values()), f"fingers left out of the plan: {left_over}"
+    return fingers
+
+
+def pack(segments, gap=0.3):
+    """Place (net, x0, x1) segments on the fewest tracks, each net on one track"""
+    ends = []
+    placed = {}
+    for net, x0, x1 in sorted(segments, key=lambda segment: segment[1]):
+        free = [index for index, end in enumerate(ends) if end + gap <= x0]
+        index = free[0] if free else len(ends)
+        if index == len(ends):
+            ends.append(x1)
+        ends[index] = x1
+        placed[net] = index
+    return placed, len(ends)
 
 
 def ring_stages(devices):
-    """Seven like stages side by side, each its capacitors, resistor, nfets and pfets in rows, taps on straps in stage order"""
+    """Seven like stages side by side, each in the rows of STAGE_PLAN, taps on straps in stage order"""
     members = [sorted((n for n in devices if re.fullmatch(rf"X[MR][A-Z]*{k}", n)), key=lambda n: n[:-1])
                for k in range(STAGES)]
     stage_devices = []
-    globals_ = set()
     for k, names in enumerate(members):
         local = {}
         for name in names:
             fingers = max(int(devices[name]["nf"]), math.ceil(devices[name]["w"] / STAGE_FINGER - 1e-6))
             device = dict(devices[name], fingers=fingers, base=name[:-1])
             device["nets"] = [stage_net(net, k) for net in device["nets"]]
-            globals_ |= {net for net in devices[name]["nets"] if stage_net(net, k) == net}
             for terminal in "dgs":
                 if terminal in device:
                     device[terminal] = stage_net(device[terminal], k)
             local[name] = device
         stage_devices.append(local)
+        planned = {base for _, plan in STAGE_PLAN for base, _, _ in plan} | LOGIC_DEVICES
+        assert all(d["base"] in planned or d["model"].startswith("res") for d in local.values()), "device out of the plan"
 
-    def kind(device):
-        if device["model"].startswith("res"):
-            return "res"
-        polarity = "p" if FLAVOURS[device["model"]]["p"] else "n"
-        return polarity + ("cap" if device["base"] in RAMP_CAPACITORS else "")
-
-    def row_nets(local, row_kind):
-        names = [n for n, d in local.items() if kind(d) == row_kind]
-        if row_kind == "res":
-            return names, ["VSS"] + [local[n]["nets"][1] for n in names], [local[n]["nets"][0] for n in names]
-        tap = "VDD" if row_kind.startswith("p") else "VSS"
-        return names, [tap] + [local[n][t] for n in names for t in "sd"], [local[n]["g"] for n in names]
-
-    # track order shared by every stage
-    kinds = [k for k in STAGE_ROWS if any(kind(d) == k for local in stage_devices for d in local.values())]
-    orders = {}
-    for local in stage_devices:
-        for row_kind in kinds:
-            _, bottom, top = row_nets(local, row_kind)
-            for side, nets in (("bottom", bottom), ("top", top)):
-                order = orders.setdefault((row_kind, side), [])
-                order += [net for net in dict.fromkeys(nets) if net not in order]
-
-    composite = Composite("stages")
-    placed = []
+    # draw every row of every stage, pins still unrouted
+    drawn_stages = []
     for k, local in enumerate(stage_devices):
-        rows = []
-        for row_kind in kinds:
-            names, _, _ = row_nets(local, row_kind)
+        drawn = []
+        for row_kind, plan in STAGE_PLAN:
             if row_kind == "res":
-                drawn = res_row(f"stage{k}", local, [(n, local[n]["nets"][1], local[n]["nets"][0]) for n in names])
+                resistors = [(n, d["nets"][1], d["nets"][0]) for n, d in local.items() if d["model"].startswith("res")]
+                drawn.append((row_kind, res_row(f"stage{k}", local, resistors)))
+            elif row_kind == "logic":
+                drawn.append((row_kind, logic_row(f"stage{k}", local)))
             else:
                 tap = "VDD" if row_kind.startswith("p") else "VSS"
                 well = tap if row_kind.startswith("p") else None
-                drawn = mos_row(f"stage{k}", local, [(well, tap, chain(local, names))])
-            rows.append(Row(drawn, orders[(row_kind, "bottom")], orders[(row_kind, "top")], reserve=True))
-        placed.append(rows)
-    width = max(max(row.x1 - row.x0 for row in rows) for rows in placed) + 2.0
-    stage_tracks = []
-    # fold the ring, the first half in every other place and the rest on the way back,
-    # so that every link from a stage to the next is one or two places long
-    slots = list(range(0, STAGES, 2)) + list(range(STAGES - 1 - STAGES % 2, 0, -2))
-    for k, rows in enumerate(placed):
-        centre = slots[k] * width + width / 2
-        y = 0.0
-        tracks = []
-        for row in rows:
-            tracks += composite.place(row, snap(centre - (row.x0 + row.x1) / 2), y - row.y0)
-            y += row.y1 - row.y0 + ROW_GAP
-        stage_tracks.append(tracks)
-    top = y - ROW_GAP
+                drawn.append((row_kind, mos_row(f"stage{k}", local, [(well, tap, plan_fingers(local, plan, row_kind.startswith("p")))])))
+        drawn_stages.append(drawn)
 
-    # straps: the input first, the taps last, every net that leaves a row between them
-    counts = {}
-    for t in stage_tracks[0]:
-        counts[t[0]] = counts.get(t[0], 0) + 1
-    local_nets = sorted(net for net, count in counts.items()
-                        if count > 1 and net not in globals_ and net not in ("TIN", "T", "B"))
-    # straps stand near the middle of their own tracks, in the same places in every stage;
-    # the tap straps keep a free place beside them, because B swings against T and the next input
-    wanted = {}
-    for net in ["TIN", "B", "T"] + local_nets:
-        centres = [(t[2] + t[3]) / 2 for t in stage_tracks[0] if t[0] == net]
-        wanted[net] = sum(centres) / len(centres)
+    # a strip or gate whose net nothing else in the stage touches needs no track
+    def wanted_pins(drawn):
+        count = {}
+        for _, (_, bottom, top, _, _) in drawn:
+            for pin in bottom + top:
+                count[pin.net] = count.get(pin.net, 0) + 1
+        return lambda pin: pin.net in STAGE_GLOBALS or pin.net in ("T", "B", "TIN") or count[pin.net] > 1
+
+    # straps near the middle of each net's pins, the same places in every stage
+    keep = wanted_pins(drawn_stages[0])
+    xs = {}
+    channels = {}
+    for row_kind, (_, bottom, top, _, _) in drawn_stages[0]:
+        for side, pins in (("bottom", bottom), ("top", top)):
+            for pin in pins:
+                if keep(pin) and pin.net not in STAGE_GLOBALS:
+                    xs.setdefault(pin.net, []).append(pin.x)
+                    channels.setdefault(pin.net, set()).add((row_kind, side))
+    strapped = [net for net in xs if len(channels[net]) > 1 or net in ("T", "B", "TIN")]
+    wanted = {net: sorted(xs[net])[len(xs[net]) // 2] for net in strapped}
     offsets = {}
-    previous, previous_net = 1.0 - 2 * BUS_PITCH, "B"
+    previous, previous_net = -1e9, None
     for net in sorted(wanted, key=wanted.get):
-        gap = 2 * BUS_PITCH if "B" in (net, previous_net) or "T" in (net, previous_net) else BUS_PITCH
+        gap = 2 * BUS_PITCH if previous_net and ("B" in (net, previous_net) or "T" in (net, previous_net)) else BUS_PITCH
         previous, previous_net = max(wanted[net], previous + gap), net
         offsets[net] = snap(previous)
-    assert previous < width - 1.0, "stage too narrow for its straps"
+
+    # channel tracks: globals outermost in a fixed order, the rest packed nearer the row
+    layouts = []
+    for drawn in drawn_stages:
+        keep = wanted_pins(drawn)
+        layout = {}
+        for row_kind, (_, bottom, top, _, _) in drawn:
+            for side, pins in (("bottom", bottom), ("top", top)):
+                pins = [pin for pin in pins if keep(pin)]
+                segments = []
+                for net in dict.fromkeys(pin.net for pin in pins if pin.net not in STAGE_GLOBALS):
+                    net_xs = [pin.x for pin in pins if pin.net == net] + ([offsets[net]] if net in offsets else [])
+                    segments.append((net, min(net_xs) - 0.3, max(net_xs) + 0.3))
+                layout[(row_kind, side)] = (pins, segments, pack(segments))
+        layouts.append(layout)
+    counts = {}
+    global_nets = {}
+    for layout in layouts:
+        for key, (pins, _, (_, used)) in layout.items():
+            counts[key] = max(counts.get(key, 0), used)
+            global_nets.setdefault(key, set()).update(pin.net for pin in pins if pin.net in STAGE_GLOBALS)
+    global_index = {key: {net: counts[key] + index for index, net in
+                          enumerate(n for n in STAGE_GLOBALS if n in global_nets[key])} for key in counts}
+    depth = {key: counts[key] + len(global_index[key]) for key in counts}
+
+    # rows stacked with their channels, the same heights in every stage
+    width = max(max(row[1][0].cell.bounding_box()[1][0] - row[1][0].cell.bounding_box()[0][0]
+                    for row in drawn) for drawn in drawn_stages)
+    width = max(width, max(offsets.values()) - min(offsets.values()) + 2 * BUS_PITCH) + 2.0
+    centre_x = (max(offsets.values()) + min(offsets.values())) / 2
+    composite = Composite("stages")
+    slots = list(range(0, STAGES, 2)) + list(range(STAGES - 1 - STAGES % 2, 0, -2))
+    stage_tracks = []
+    for k, (drawn, layout) in enumerate(zip(drawn_stages, layouts)):
+        dx = snap(slots[k] * width + width / 2 - centre_x)
+        y = 0.0
+        tracks = []
+        for row_kind, (shapes, _, _, y_low, y_high) in drawn:
+            below = depth[(row_kind, "bottom")]
+            above = depth[(row_kind, "top")]
+            low_extent = TRACK_GAP + (below - 1) * TRACK_PITCH + TRACK / 2 if below else TRACK_GAP
+            dy = y + low_extent - y_low
+            for polygon in shapes.cell.polygons:
+                composite.shapes.cell.add(polygon.copy().translate(dx, dy))
+            for side, edge, direction in (("bottom", y_low, -1), ("top", y_high, 1)):
+                pins, segments, (placed, _) = layout[(row_kind, side)]
+                spans = {net: (x0, x1) for net, x0, x1 in segments}
+                for net in set(pin.net for pin in pins):
+                    index = global_index[(row_kind, side)][net] if net in STAGE_GLOBALS else placed[net]
+                    track_y = edge + dy + direction * (TRACK_GAP + index * TRACK_PITCH)
+                    if net in STAGE_GLOBALS:
+                        net_xs = [pin.x for pin in pins if pin.net == net]
+                        x0, x1 = min(net_xs) - 0.3, max(net_xs) + 0.3
+                    else:
+                        x0, x1 = spans[net]
+                    composite.shapes.rect(MET2, x0 + dx, track_y - TRACK / 2, x1 + dx, track_y + TRACK / 2)
+                    for pin in pins:
+                        if pin.net == net:
+                            composite.shapes.rect(MET1, pin.x + dx - pin.width / 2, pin.y + dy,
+                                                  pin.x + dx + pin.width / 2, track_y + direction * 0.16)
+                            composite.shapes.via1(pin.x + dx, track_y)
+                    tracks.append([net, track_y, x0 + dx, x1 + dx])
+            extent = TRACK_GAP + (above - 1) * TRACK_PITCH + TRACK / 2 if above else TRACK_GAP
+            y = dy + y_high + extent + STAGE_ROW_GAP
+        composite.tracks += tracks
+        stage_tracks.append((dx, tracks))
+    top = y - STAGE_ROW_GAP
 
     # links from each T to the next stage's input, each on the lowest free level above the stages
-    strap_x = {(k, net): snap(slots[k] * width) + offset for k in range(STAGES) for net, offset in offsets.items()}
+    strap_x = {(k, net): stage_tracks[k][0] + offset for k in range(STAGES) for net, offset in offsets.items()}
+
     # A link shorter than the longest runs on past one of its ends, inside the array, so
     # that every tap carries the same length of wire.
     links = [(strap_x[(k, "T")], strap_x[((k + 1) % STAGES, "TIN")]) for k in range(STAGES)]
@@ -872,7 +1211,7 @@ def ring_stages(devices):
         composite.shapes.rect(MET2, x0, level - TRACK / 2, x1, level + TRACK / 2)
         composite.shapes.via2(strap_x[(k, "T")], level)
         composite.shapes.via2(strap_x[((k + 1) % STAGES, "TIN")], level)
-    for k, tracks in enumerate(stage_tracks):
+    for k, (_, tracks) in enumerate(stage_tracks):
         for net in offsets:
             reach = {"TIN": level_of[(k - 1) % STAGES], "B": port_top, "T": port_top}.get(net)
             composite.strap(net, strap_x[(k, net)], tracks, y1=reach)
@@ -882,7 +1221,7 @@ def ring_stages(devices):
     # supply and bias tracks run through every stage
     spans = {}
     for net, y, x0, x1 in composite.tracks:
-        if net in globals_:
+        if net in STAGE_GLOBALS:
             span = spans.setdefault((net, y), [x0, x1])
             span[0], span[1] = min(span[0], x0), max(span[1], x1)
     composite.tracks = []
