@@ -757,18 +757,12 @@ def logic_sections(local):
     def get(base):
         return by_base.get(base)
 
-    sections = []
+    sections = [[("VL", None), (get("XMNR"), None), ("D", None), (get("XMNA"), None), ("S", None)]]
     hold = get("XMH")
-    if hold and FLAVOURS[local[hold]["model"]]["p"]:
-        columns = [(None, "VDD")]
-        for index in range(local[hold]["fingers"]):
-            columns += [(None, hold), (None, "S" if index % 2 == 0 else "VDD")]
-        sections.append(columns)
-    elif hold:
-        columns = [("VSS", None)]
-        for index in range(local[hold]["fingers"]):
-            columns += [(hold, None), ("S" if index % 2 == 0 else "VSS", None)]
-        sections.append(columns)
+    if FLAVOURS[local[hold]["model"]]["p"]:
+        sections.append([(None, "VDD"), (None, hold), (None, "S")])
+    else:
+        sections.append([("VSS", None), (hold, None), ("S", None)])
     sections.append([("S", "S"), (get("XMNK"), get("XMPK")), ("KN", "KP"), (get("XMNG"), get("XMPG")), ("VSS", "VDD")])
     sections.append([("VSS", "VDD"), (get("XMIN"), get("XMIP")), ("N", "N")])
     sections.append([("VSS", "VDD"), (get("XMJN"), get("XMJP")), ("M", "M")])
@@ -780,12 +774,19 @@ def logic_sections(local):
                 if name:
                     nets = {columns[index - 1][side], columns[index + 1][side]}
                     assert nets == {local[name]["s"], local[name]["d"]}, f"{name} between {nets}"
-                    assert local[name]["fingers"] == 1 or name == hold, f"{name} needs one finger"
+                    assert local[name]["fingers"] == 1, f"{name} needs one finger"
     return sections
 
 
-def logic_row(name, local):
-    """The stage's detector, keepers, hold, buffers and tap driver as one strip"""
+def logic_heights(local):
+    """Tallest nfet and pfet fingers of the strip"""
+    sections = logic_sections(local)
+    gates = [gate for columns in sections for gate in columns[1::2]]
+    return tuple(max(snap(local[g[side]]["w"] / local[g[side]]["fingers"]) for g in gates if g[side]) for side in (0, 1))
+
+
+def logic_row(name, local, heights):
+    """The stage's detector, keepers, hold, buffers and tap driver as one strip, rails at the given heights"""
     shapes = Shapes(name)
     sections = logic_sections(local)
 
@@ -800,8 +801,7 @@ def logic_row(name, local):
         pad = max(head(length) + 0.06, 0.35)
         return max(0.29, snap(0.21 + head(length) - length), snap(0.17 + pad - length), snap(0.14 + 0.32 - length))
 
-    n_height = max(width(d[0]) for columns in sections for d in columns[1::2] if d[0])
-    p_height = max(width(d[1]) for columns in sections for d in columns[1::2] if d[1])
+    n_height, p_height = heights
     pb = BAND
     vss_rail = -n_height - RAIL_GAP - 0.29
     vdd_rail = pb + p_height + RAIL_GAP
@@ -811,7 +811,6 @@ def logic_row(name, local):
 
     bottom_pins = []
     top_pins = []
-    lvt_runs = {0: [], 1: []}
     x = 0.0
 
     # side ties, a substrate stripe below the band and a well stripe above
@@ -844,7 +843,7 @@ def logic_row(name, local):
             neighbours = [lengths[i] for i in (index // 2 - 1, index // 2) if 0 <= i < len(lengths)]
             strip = max(base_strip(length) for length in neighbours)
             n_net, p_net = columns[index]
-            if n_net not in (None, "VSS", "KN") or p_net not in (None, "VDD", "KP"):
+            if n_net not in (None, "VSS", "KN", "D") or p_net not in (None, "VDD", "KP"):
                 strip = max(strip, snap(OUTPUT_STRIP - min(neighbours)))
             strips.append((x, x + strip, n_net, p_net))
             x += strip
@@ -863,7 +862,7 @@ def logic_row(name, local):
             centre = (strip_x0_ + strip_x1) / 2
             ends = {}
             for side, net, y0, y1 in ((0, n_net, -(n_width or 0), 0), (1, p_net, pb, pb + (p_width or 0))):
-                if not net or net in ("KN", "KP"):
+                if not net or net in ("KN", "KP", "D"):
                     continue
                 shapes.cuts(LICON, 0.17, 0.17, centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1)
                 if net in ("VSS", "VDD"):
@@ -893,10 +892,6 @@ def logic_row(name, local):
                 shapes.rect(POLY, centre - own / 2, -width(name) - 0.13, centre + own / 2, head_y0)
             else:
                 shapes.rect(POLY, centre - own / 2, head_y1, centre + own / 2, pb + width(name) + 0.13)
-            vt = FLAVOURS[device["model"]]["vt"]
-            if vt:
-                y0, y1 = (-width(name), 0) if side == 0 else (pb, pb + width(name))
-                lvt_runs[side].append((centre - own / 2, centre + own / 2, y0, y1))
         # one contact at the centre of a long gate keeps its pad clear of the next column
         shapes.rect(POLY, centre - size / 2, head_y0, centre + size / 2, head_y1)
         shapes.rect(LICON, centre - 0.085, 0.415, centre + 0.085, 0.585)
@@ -924,14 +919,26 @@ def logic_row(name, local):
     p_x0, p_x1 = min(s[0] for s in p_spans), max(s[1] for s in p_spans)
     shapes.rect(NSDM, n_x0 - 0.125, -n_height - 0.125, n_x1 + 0.125, 0.125)
     shapes.rect(PSDM, p_x0 - 0.125, pb - 0.125, p_x1 + 0.125, pb + p_height + 0.125)
-    for side, runs in lvt_runs.items():
-        if runs:
-            x0, x1 = min(r[0] for r in runs) - 0.18, max(r[1] for r in runs) + 0.18
-            for gate_x, length, gate in columns_drawn:
-                name = gate[side] if length is not None else None
-                if name and not FLAVOURS[local[name]["model"]]["vt"]:
-                    assert gate_x + length + 0.18 <= x0 or gate_x - 0.18 >= x1, f"{name} under the lvt implant"
-            shapes.rect(LVTN, x0, min(r[2] for r in runs) - 0.18, x1, max(r[3] for r in runs) + 0.18)
+    # one lvt implant over each run of lvt gates that no standard gate interrupts
+    for side in (0, 1):
+        gates = sorted((gate_x, length, gate[side]) for gate_x, length, gate in columns_drawn
+                       if length is not None and gate[side])
+        runs = []
+        for gate_x, length, name in gates:
+            device = local[name]
+            low = gate_x + length / 2 - device["l"] / 2
+            if not FLAVOURS[device["model"]]["vt"]:
+                runs.append(None)
+                continue
+            y0, y1 = (-width(name), 0) if side == 0 else (pb, pb + width(name))
+            if runs and runs[-1]:
+                run = runs[-1]
+                runs[-1] = (run[0], low + device["l"], min(run[2], y0), max(run[3], y1))
+            else:
+                runs.append((low, low + device["l"], y0, y1))
+        for run in runs:
+            if run:
+                shapes.rect(LVTN, run[0] - 0.18, run[2] - 0.18, run[1] + 0.18, run[3] + 0.18)
     shapes.rect(NWELL, strip_x0 - WELL_MARGIN, pb - 0.5, strip_x1 + WELL_MARGIN, vdd_rail + 0.29 + WELL_MARGIN)
 
     # wiring: outputs feed the next section's gate across the band, N and S jump in met2
@@ -981,18 +988,15 @@ def logic_row(name, local):
             y = -0.2 if side == 0 else pb + 0.2
             shapes.rect(MET1, centre - 0.13, y - 0.13, s_column + 0.13, y + 0.13)
 
-    # pins: S down, T and B up, gate inputs from their contacts
-    bottom_pins.append(Pin("S", s_column, -min(0.42, n_height) + 0.07, width=0.26))
+    # pins: S and VL down from their first strips, T and B up, gate inputs up from their contacts
+    for net in ("S", "VL"):
+        centre = min(c for c, side in strips_by_net[net] if side == 0)
+        bottom_pins.append(Pin(net, centre, -n_height + 0.04, width=0.26))
     for net in ("T", "B"):
         top_pins.append(Pin(net, column(net), pb + 0.07, width=0.26))
     for net, centre, n_name, p_name in heads:
-        if net == "TIN":
+        if net in ("TIN", "T", "PD", "PDB"):
             top_pins.append(Pin(net, centre, pad_y0, width=0.26))
-        elif net in ("PD", "PDB"):
-            if p_name:
-                bottom_pins.append(Pin(net, centre, pad_y1, width=0.26))
-            else:
-                top_pins.append(Pin(net, centre, pad_y0, width=0.26))
     return shapes, bottom_pins, top_pins, vss_rail, vdd_rail + 0.29
 
 
@@ -1003,13 +1007,14 @@ def logic_row(name, local):
 # drivers lie in the same order in the nfet and pfet rows so that N, M, B and T stay short.
 STAGE_PLAN = [
     ("ncap", [("XMCN", "VSS", None)]),
-    ("pcap", [("XMPA", "C", 1), ("XMPR", "U", None), ("XMPA", "U", None), ("XMCP", "VDD", None)]),
-    ("res", []),
-    ("n", [("XMNR", "VL", None), ("XMNA", "D", None)]),
+    ("pcap", [("XMCP", "VDD", None), ("XMPA", "C", None), ("XMPR", "U", None)]),
     ("logic", []),
 ]
-LOGIC_DEVICES = {"XMH", "XMNK", "XMPK", "XMNG", "XMPG", "XMIN", "XMIP", "XMJN", "XMJP", "XMBN", "XMBP", "XMTN", "XMTP"}
-STAGE_FINGER = 2.1
+LOGIC_DEVICES = {"XMNR", "XMNA", "XMH", "XMNK", "XMPK", "XMNG", "XMPG", "XMIN", "XMIP", "XMJN", "XMJP", "XMBN",
+                 "XMBP", "XMTN", "XMTP"}
+# widest finger: the capacitor rows take whole devices, the logic one finger a device
+STAGE_FINGER = 4.1
+RES_GAP = 1.0
 STAGE_ROW_GAP = 0.6
 # nets that run through every stage, outermost in each channel
 STAGE_GLOBALS = ["VSS", "VDD", "VL", "VH", "PD", "PDB"]
@@ -1070,20 +1075,27 @@ def ring_stages(devices):
         assert all(d["base"] in planned or d["model"].startswith("res") for d in local.values()), "device out of the plan"
 
     # draw every row of every stage, pins still unrouted
+    heights = [max(h) for h in zip(*(logic_heights(local) for local in stage_devices))]
     drawn_stages = []
     for k, local in enumerate(stage_devices):
         drawn = []
         for row_kind, plan in STAGE_PLAN:
-            if row_kind == "res":
-                resistors = [(n, d["nets"][1], d["nets"][0]) for n, d in local.items() if d["model"].startswith("res")]
-                drawn.append((row_kind, res_row(f"stage{k}", local, resistors)))
-            elif row_kind == "logic":
-                drawn.append((row_kind, logic_row(f"stage{k}", local)))
+            if row_kind == "logic":
+                drawn.append((row_kind, logic_row(f"stage{k}", local, heights)))
             else:
                 tap = "VDD" if row_kind.startswith("p") else "VSS"
                 well = tap if row_kind.startswith("p") else None
                 drawn.append((row_kind, mos_row(f"stage{k}", local, [(well, tap, plan_fingers(local, plan, row_kind.startswith("p")))])))
         drawn_stages.append(drawn)
+
+    # the resistor stands upright at the left of the rows, C end down
+    resistors = [[(n, d["nets"][1], d["nets"][0]) for n, d in local.items() if d["model"].startswith("res")]
+                 for local in stage_devices]
+    resistor = res_row("resistor", stage_devices[0], resistors[0])
+    (res_x0, _), (res_x1, _) = resistor[0].cell.bounding_box()
+    res_dx = snap(-RES_GAP - res_x1)
+    res_x = {pin.net: pin.x + res_dx for pin in resistor[1] + resistor[2] if pin.net != "VSS"}
+    assert len(resistors[0]) == 1 and res_x[resistors[0][0][1]] == res_x[resistors[0][0][2]]
 
     # a strip or gate whose net nothing else in the stage touches needs no track
     def wanted_pins(drawn):
@@ -1091,7 +1103,7 @@ def ring_stages(devices):
         for _, (_, bottom, top, _, _) in drawn:
             for pin in bottom + top:
                 count[pin.net] = count.get(pin.net, 0) + 1
-        return lambda pin: pin.net in STAGE_GLOBALS or pin.net in ("T", "B", "TIN") or count[pin.net] > 1
+        return lambda pin: pin.net in STAGE_GLOBALS or pin.net in ("T", "B", "TIN") or pin.net in res_x or count[pin.net] > 1
 
     # straps near the middle of each net's pins, the same places in every stage
     keep = wanted_pins(drawn_stages[0])
@@ -1103,10 +1115,10 @@ def ring_stages(devices):
                 if keep(pin) and pin.net not in STAGE_GLOBALS:
                     xs.setdefault(pin.net, []).append(pin.x)
                     channels.setdefault(pin.net, set()).add((row_kind, side))
-    strapped = [net for net in xs if len(channels[net]) > 1 or net in ("T", "B", "TIN")]
+    strapped = [net for net in xs if (len(channels[net]) > 1 or net in ("T", "B", "TIN")) and net not in res_x]
     wanted = {net: sorted(xs[net])[len(xs[net]) // 2] for net in strapped}
     offsets = {}
-    previous, previous_net = -1e9, None
+    previous, previous_net = max(res_x.values()) + 0.3, None
     for net in sorted(wanted, key=wanted.get):
         gap = 2 * BUS_PITCH if previous_net and ("B" in (net, previous_net) or "T" in (net, previous_net)) else BUS_PITCH
         previous, previous_net = max(wanted[net], previous + gap), net
@@ -1123,6 +1135,7 @@ def ring_stages(devices):
                 segments = []
                 for net in dict.fromkeys(pin.net for pin in pins if pin.net not in STAGE_GLOBALS):
                     net_xs = [pin.x for pin in pins if pin.net == net] + ([offsets[net]] if net in offsets else [])
+                    net_xs += [res_x[net]] if net in res_x else []
                     segments.append((net, min(net_xs) - 0.3, max(net_xs) + 0.3))
                 layout[(row_kind, side)] = (pins, segments, pack(segments))
         layouts.append(layout)
@@ -1137,10 +1150,11 @@ def ring_stages(devices):
     depth = {key: counts[key] + len(global_index[key]) for key in counts}
 
     # rows stacked with their channels, the same heights in every stage
-    width = max(max(row[1][0].cell.bounding_box()[1][0] - row[1][0].cell.bounding_box()[0][0]
-                    for row in drawn) for drawn in drawn_stages)
-    width = max(width, max(offsets.values()) - min(offsets.values()) + 2 * BUS_PITCH) + 2.0
-    centre_x = (max(offsets.values()) + min(offsets.values())) / 2
+    right = max(max(row[1][0].cell.bounding_box()[1][0] for row in drawn) for drawn in drawn_stages)
+    right = max(right, max(offsets.values()) + BUS_PITCH)
+    left = res_dx + res_x0
+    width = right - left + 2.0
+    centre_x = (right + left) / 2
     composite = Composite("stages")
     slots = list(range(0, STAGES, 2)) + list(range(STAGES - 1 - STAGES % 2, 0, -2))
     stage_tracks = []
@@ -1175,9 +1189,29 @@ def ring_stages(devices):
                     tracks.append([net, track_y, x0 + dx, x1 + dx])
             extent = TRACK_GAP + (above - 1) * TRACK_PITCH + TRACK / 2 if above else TRACK_GAP
             y = dy + y_high + extent + STAGE_ROW_GAP
+            row_top = dy + y_high
+
+        # resistor top level with the logic's top; S and C reach their tracks in met1 beside it
+        resistor = res_row(f"resistor{k}", stage_devices[k], resistors[k])
+        res_pins = {pin.net: pin for pin in resistor[1] + resistor[2] if pin.net != "VSS"}
+        res_dy = snap(row_top - resistor[4])
+        for polygon in resistor[0].cell.polygons:
+            composite.shapes.cell.add(polygon.copy().translate(dx + res_dx, res_dy))
+        reach = {}
+        for net, pin in res_pins.items():
+            x = pin.x + dx + res_dx
+            ys = [t[1] for t in tracks if t[0] == net]
+            end = pin.y + res_dy
+            low, high = min(ys + [end]) - 0.16, max(ys + [end]) + 0.16
+            composite.shapes.rect(MET1, x - 0.13, low, x + 0.13, high)
+            for track_y in ys:
+                composite.shapes.via1(x, track_y)
+            reach[net] = (low, high)
+        spans_at_res = sorted(reach.values())
+        assert spans_at_res[0][1] + 0.14 < spans_at_res[1][0], "S and C overlap beside the resistor"
         composite.tracks += tracks
         stage_tracks.append((dx, tracks))
-    top = y - STAGE_ROW_GAP
+    top = max(y - STAGE_ROW_GAP, max(high for _, high in reach.values()))
 
     # links from each T to the next stage's input, each on the lowest free level above the stages
     strap_x = {(k, net): stage_tracks[k][0] + offset for k in range(STAGES) for net, offset in offsets.items()}
