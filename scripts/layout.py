@@ -1015,6 +1015,8 @@ LOGIC_DEVICES = {"XMNR", "XMNA", "XMH", "XMNK", "XMPK", "XMNG", "XMPG", "XMIN", 
 # widest finger: the capacitor rows take whole devices, the logic one finger a device
 STAGE_FINGER = 4.1
 RES_GAP = 1.0
+# links run side by side over the whole array, so they keep twice the track pitch
+LINK_PITCH = 1.2
 STAGE_ROW_GAP = 0.6
 # nets that run through every stage, outermost in each channel
 STAGE_GLOBALS = ["VSS", "VDD", "VL", "VH", "PD", "PDB"]
@@ -1153,7 +1155,7 @@ def ring_stages(devices):
     right = max(max(row[1][0].cell.bounding_box()[1][0] for row in drawn) for drawn in drawn_stages)
     right = max(right, max(offsets.values()) + BUS_PITCH)
     left = res_dx + res_x0
-    width = right - left + 2.0
+    width = right - left + 1.0
     centre_x = (right + left) / 2
     composite = Composite("stages")
     slots = list(range(0, STAGES, 2)) + list(range(STAGES - 1 - STAGES % 2, 0, -2))
@@ -1238,8 +1240,8 @@ def ring_stages(devices):
         if index == len(ends):
             ends.append(x1)
         ends[index] = x1
-        level_of[k] = top + 0.8 + index * TRACK_PITCH
-    port_top = top + 0.8 + (len(ends) - 1) * TRACK_PITCH + 0.6
+        level_of[k] = top + 0.8 + index * LINK_PITCH
+    port_top = top + 0.8 + (len(ends) - 1) * LINK_PITCH + 0.6
     for x0, x1, k in spans:
         level = level_of[k]
         composite.shapes.rect(MET2, x0, level - TRACK / 2, x1, level + TRACK / 2)
