@@ -27,12 +27,14 @@ build/tables/stage_delay_ff.csv: scripts/tables.py scripts/kit.py
 	$(PYTHON) scripts/tables.py --out build/tables
 
 # Drawn analog cells, from the schematics' sizes
-LAYOUT_CELLS := mkp_mirror mkp_gm mkp_ring
+LAYOUT_CELLS := mkp_mirror mkp_gm mkp_ring mkp_vco
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: scripts/layout.py spice/%.sp build/venv/.gdstk
 	build/venv/bin/python3 scripts/layout.py $*
+
+build/layout/mkp_vco.gds: spice/mkp_ring.sp
 
 build/venv/.gdstk:
 	test -x build/venv/bin/python3 || python3 -m venv build/venv

@@ -1302,7 +1302,60 @@ def mkp_ring():
     return assemble("mkp_ring", rows, left, right, ["VDD", "VSS", "X", "PD"])
 
 
-CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm, "mkp_ring": mkp_ring}
+# Two rings
+VCO_GAP = 2.0
+
+
+def mkp_vco():
+    """Ring N as drawn, ring P mirrored above it, so that the taps of both face each other in the same order"""
+    ring = mkp_ring()
+    (_, ring_y0), (_, ring_y1) = ring.bounding_box()
+    shift = 2 * ring_y1 + VCO_GAP
+    shapes = Shapes("mkp_vco")
+    pin_layers = {MET3_PIN, MET3_TEXT}
+    for polygon in ring.polygons:
+        if (polygon.layer, polygon.datatype) in pin_layers:
+            continue
+        shapes.cell.add(polygon.copy())
+        shapes.cell.add(polygon.copy().mirror((0, 0), (1, 0)).translate(0, shift))
+
+    # ports of each ring under the pair's names, the supplies and power-down once
+    pins = {}
+    for polygon in ring.polygons:
+        if (polygon.layer, polygon.datatype) == MET3_PIN:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            pins[(round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))] = (x1 - x0, y1 - y0)
+    shared = {"VDD", "VSS", "PD"}
+    labelled = set()
+    for label in ring.labels:
+        x, y = label.origin
+        width, height = pins[(round(x, 3), round(y, 3))]
+        for side, y_at in (("N", y), ("P", shift - y)):
+            name = label.text
+            if name in shared:
+                if name in labelled:
+                    continue
+                labelled.add(name)
+            else:
+                name = f"X{side}" if name == "X" else f"{name[0]}{side}{name[1:]}"
+            shapes.label(name, x, y_at, width, height)
+
+    # join the supply and power-down buses of the two rings across the gap
+    bus_layer = (MET3[0], MET3[1])
+    for label in ring.labels:
+        if label.text not in shared:
+            continue
+        x, _ = label.origin
+        for polygon in ring.polygons:
+            if (polygon.layer, polygon.datatype) != bus_layer:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 <= x <= x1 and y1 - y0 > x1 - x0 and y0 <= label.origin[1] <= y1:
+                shapes.rect(MET3, x0, y1 - 0.5, x1, shift - y1 + 0.5)
+    return shapes.cell
+
+
+CELLS = {"mkp_mirror": mkp_mirror, "mkp_gm": mkp_gm, "mkp_ring": mkp_ring, "mkp_vco": mkp_vco}
 
 
 def main():
