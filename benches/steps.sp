@@ -2,9 +2,9 @@
 .include benches/harness.sp
 
 * Reset is released at 100 ns and power-down at 100 ns, so the logic's 96-sample
-* reload ends at 2.5 us. -FS is judged from 2.6 us. After the step to +FS the
+* reload ends at 2.5 us. -FS is judged from 2.55 us. After the step to +FS the
 * front end takes about 0.5 us to settle, because X slews at about 0.26 V/us.
-.param fs=40e6 vcm=0.6 full=0.2 release=0.1u first=2.9u second=3.5u stop=4u
+.param fs=40e6 vcm=0.6 full=0.2 release=0.1u first=2.8u second=3.4u stop=3.7u
 
 * power-down released
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
@@ -25,7 +25,7 @@ alogic [dclk drst_n dpd dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0 dqp6 dqp5 dqp4 dqp3 d
 
 .control
 save v(xadc.xp) v(xadc.xn)
-tran 100p 4u
+tran 100p 3.7u
 eprvcd ck tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 code_n3 code_n2 code_n1 code_n0 code_p3 code_p2 code_p1 code_p0 > steps.vcd
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time

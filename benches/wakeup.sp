@@ -14,7 +14,7 @@ vinn inn_source 0 {vcm-vid/2}
 
 .control
 save v(xadc.pbp) v(xadc.pbn) v(xadc.nbp) v(xadc.nbn) v(xadc.xp) v(xadc.xn)
-tran 100p 2.9u
+tran 100p 2.5u
 eprvcd tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 > wakeup.vcd
 linearize v(xadc.pbp) v(xadc.pbn) v(xadc.nbp) v(xadc.nbn) v(xadc.xp) v(xadc.xn)
 set wr_singlescale
