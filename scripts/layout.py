@@ -807,7 +807,6 @@ def logic_row(name, local, heights):
     vdd_rail = pb + p_height + RAIL_GAP
     head_y0, head_y1 = 0.31, 0.69
     pad_y0, pad_y1 = 0.385, 0.615
-    band_y = 0.5
 
     bottom_pins = []
     top_pins = []
@@ -858,8 +857,8 @@ def logic_row(name, local, heights):
             p_spans.append((section_x0, x))
 
         # strip contacts; supply strips reach their rail in li
-        for strip_x0_, strip_x1, n_net, p_net in strips:
-            centre = (strip_x0_ + strip_x1) / 2
+        for strip_left, strip_right, n_net, p_net in strips:
+            centre = (strip_left + strip_right) / 2
             ends = {}
             for side, net, y0, y1 in ((0, n_net, -(n_width or 0), 0), (1, p_net, pb, pb + (p_width or 0))):
                 if not net or net in ("KN", "KP", "D"):
@@ -982,7 +981,7 @@ def logic_row(name, local, heights):
     shapes.via1(s_column, jump_y)
     shapes.rect(MET2, s_column - 0.16, jump_y - 0.13, detector + 0.16, jump_y + 0.13)
 
-    # the hold device's strip joins S beside the band
+    # the switch's and the hold device's S strips join the keepers' column beside the band
     for centre, side in strips_by_net["S"]:
         if centre != s_column:
             y = -0.2 if side == 0 else pb + 0.2
@@ -1000,11 +999,10 @@ def logic_row(name, local, heights):
     return shapes, bottom_pins, top_pins, vss_rail, vdd_rail + 0.29
 
 
-# Stage floorplan, bottom up. Each row lists its devices in order as (device, net on the
-# left of its first finger, fingers taken or None for the rest); a device's fingers alternate
-# so that they share strips. The ramp capacitors and the ramp pfets stand at the resistor's C
-# end, the switches and the logic at its S end, and the detector, the buffers and the tap
-# drivers lie in the same order in the nfet and pfet rows so that N, M, B and T stay short.
+# Stage floorplan, bottom up, with the resistor upright at the left, C end down. Each row lists
+# its devices in order as (device, net on the left of its first finger, fingers taken or None
+# for the rest); a device's fingers alternate so that they share strips. The ramp capacitors
+# and the ramp pfets stand near the C end and the logic strip at the S end.
 STAGE_PLAN = [
     ("ncap", [("XMCN", "VSS", None)]),
     ("pcap", [("XMCP", "VDD", None), ("XMPA", "C", None), ("XMPR", "U", None)]),
@@ -1309,7 +1307,7 @@ VCO_GAP = 2.0
 def mkp_vco():
     """Ring N as drawn, ring P mirrored above it, so that the taps of both face each other in the same order"""
     ring = mkp_ring()
-    (_, ring_y0), (_, ring_y1) = ring.bounding_box()
+    _, (_, ring_y1) = ring.bounding_box()
     shift = 2 * ring_y1 + VCO_GAP
     shapes = Shapes("mkp_vco")
     pin_layers = {MET3_PIN, MET3_TEXT}
