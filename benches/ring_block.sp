@@ -1,10 +1,7 @@
-* meerkat-phase ring on its own, taps loaded by the sampler's latches
+* meerkat-phase ring on its own
 
 * supplies, power-down released after 20 ns
-* The latches' supply rises over the first 5 ns, so that the operating point is taken with
-* them off: their set-reset latches have no operating point of their own at ss.
 vdd vdd 0 {vdd}
-vlogic vddl 0 pwl(0 0 5n {vdd})
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 
 * X from a diode of MSN's geometry
@@ -12,20 +9,23 @@ iref vdd x dc 30u
 xmref x x 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xring vdd 0 x pd t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 b4 b5 b6 mkp_ring
 
-* one latch on every tap pair, clocked at 40 MHz through the clock driver
-vclk clksrc 0 pulse(0 {vdd} 5n 150p 150p 12.35n 25n)
-rclk clksrc clk 500
-xdrv vddl 0 clk pd ck mkp_clkdrv
-xs0 vddl 0 ck t0 b0 q0 qb0 mkp_saff
-xs1 vddl 0 ck t1 b1 q1 qb1 mkp_saff
-xs2 vddl 0 ck t2 b2 q2 qb2 mkp_saff
-xs3 vddl 0 ck t3 b3 q3 qb3 mkp_saff
-xs4 vddl 0 ck t4 b4 q4 qb4 mkp_saff
-xs5 vddl 0 ck t5 b5 q5 qb5 mkp_saff
-xs6 vddl 0 ck t6 b6 q6 qb6 mkp_saff
+* taps loaded by the latches' input devices, which have no layout yet
+xlt0 0 t0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb0 0 b0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt1 0 t1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb1 0 b1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt2 0 t2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb2 0 b2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt3 0 t3 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb3 0 b3 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt4 0 t4 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb4 0 b4 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt5 0 t5 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb5 0 b5 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlt6 0 t6 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlb6 0 b6 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire-load estimates between the ring and the sampler bank, which is not drawn yet
-cck ck 0 20f
+* wire-load estimates between the ring and the sampler bank
 ct0 t0 0 2f
 ct1 t1 0 2f
 ct2 t2 0 2f
@@ -40,15 +40,6 @@ cb3 b3 0 2f
 cb4 b4 0 2f
 cb5 b5 0 2f
 cb6 b6 0 2f
-
-* latch outputs loaded as logic inputs
-cq0 q0 0 5f
-cq1 q1 0 5f
-cq2 q2 0 5f
-cq3 q3 0 5f
-cq4 q4 0 5f
-cq5 q5 0 5f
-cq6 q6 0 5f
 
 .control
 set noaskquit

@@ -15,7 +15,7 @@ xvco VDD VSS XN XP PD TP0 TP1 TP2 TP3 TP4 TP5 TP6 BP0 BP1 BP2 BP3 BP4 BP5 BP6 TN
 xclock VDD VSS CLK PD CK mkp_clkdrv
 xsampler VDD VSS CK TP0 TP1 TP2 TP3 TP4 TP5 TP6 BP0 BP1 BP2 BP3 BP4 BP5 BP6 TN0 TN1 TN2 TN3 TN4 TN5 TN6 BN0 BN1 BN2 BN3 BN4 BN5 BN6 QP0 QP1 QP2 QP3 QP4 QP5 QP6 QN0 QN1 QN2 QN3 QN4 QN5 QN6 mkp_sampler
 
-* Wire loads, estimates to be removed when drawn
+* Wire loads between the blocks, estimates until the macro is assembled
 cwire_xp XP VSS 20f
 cwire_xn XN VSS 20f
 cwire_tp0 TP0 VSS 2f

@@ -16,10 +16,10 @@ XML PG X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=3
 XMLP PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSP VH PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* cascode gate, I/8 into a long diode whose overdrive tracks MSN's Vdsat over
-* current and temperature
+* cascode gate, I/32 into a narrow diode whose overdrive tracks MSN's Vdsat over
+* current and temperature; l=6 leaves VL low enough for the falling ramp at ff, 1.62 V
 XMPB VC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCR VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCR VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VC decoupling, returned to PDB rather than VDD: at power-down release PDB lifts VC
 * near its operating point in one step
 XMCC PDB VC PDB PDB sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -48,8 +48,8 @@ XMPR0 U0 T0 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 p
 * constant C*R. This cancels most of the stage's fixed delay (l=22, about 10.5 kOhm).
 XR0 S0 C0 VSS sky130_fd_pr__res_high_po w=0.69 l=22
 * ramp capacitance, an nfet and a pfet gate so that one is inverted over each half of the swing
-XMCN0 VSS C0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP0 VDD C0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN0 VSS C0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP0 VDD C0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 * keepers on S, gated by the previous tap so that they never fight a ramp
 XMPK0 S0 N0 KP0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG0 KP0 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,9 +63,9 @@ XMJN0 M0 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP0 M0 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN0 B0 M0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP0 B0 M0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* T drives the switches of this stage and the next and one latch input
-XMTN0 T0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP0 T0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* T drives the switches of this stage and the next, one latch input and about 18 fF of drawn wire
+XMTN0 T0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP0 T0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down hold, even nodes high, three times the keeper that may hold S0 low
 * when power-down comes in the middle of a cycle
 XMH0 S0 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -76,8 +76,8 @@ XMNR1 D1 T1 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA1 C1 T0 U1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR1 U1 T1 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR1 S1 C1 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN1 VSS C1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP1 VDD C1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN1 VSS C1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP1 VDD C1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK1 S1 N1 KP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG1 KP1 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK1 S1 N1 KN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,8 +88,8 @@ XMJN1 M1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP1 M1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN1 B1 M1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP1 B1 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN1 T1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP1 T1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN1 T1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP1 T1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down hold, odd nodes low
 XMH1 S1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -99,8 +99,8 @@ XMNR2 D2 T2 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA2 C2 T1 U2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR2 U2 T2 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR2 S2 C2 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP2 VDD C2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP2 VDD C2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK2 S2 N2 KP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG2 KP2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK2 S2 N2 KN2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,8 +111,8 @@ XMJN2 M2 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP2 M2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN2 B2 M2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP2 B2 M2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN2 T2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP2 T2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN2 T2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP2 T2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH2 S2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stage 3, sized as stage 0
@@ -121,8 +121,8 @@ XMNR3 D3 T3 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA3 C3 T2 U3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR3 U3 T3 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR3 S3 C3 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN3 VSS C3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP3 VDD C3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN3 VSS C3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP3 VDD C3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK3 S3 N3 KP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG3 KP3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK3 S3 N3 KN3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -133,8 +133,8 @@ XMJN3 M3 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP3 M3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN3 B3 M3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP3 B3 M3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN3 T3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP3 T3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN3 T3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP3 T3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH3 S3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 4, sized as stage 0
@@ -143,8 +143,8 @@ XMNR4 D4 T4 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA4 C4 T3 U4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR4 U4 T4 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR4 S4 C4 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN4 VSS C4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP4 VDD C4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN4 VSS C4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP4 VDD C4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK4 S4 N4 KP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG4 KP4 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK4 S4 N4 KN4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -155,8 +155,8 @@ XMJN4 M4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP4 M4 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN4 B4 M4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP4 B4 M4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN4 T4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP4 T4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN4 T4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP4 T4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH4 S4 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stage 5, sized as stage 0
@@ -165,8 +165,8 @@ XMNR5 D5 T5 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA5 C5 T4 U5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR5 U5 T5 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR5 S5 C5 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN5 VSS C5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP5 VDD C5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN5 VSS C5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP5 VDD C5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK5 S5 N5 KP5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG5 KP5 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK5 S5 N5 KN5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -177,8 +177,8 @@ XMJN5 M5 N5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP5 M5 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN5 B5 M5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP5 B5 M5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN5 T5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP5 T5 B5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN5 T5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP5 T5 B5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH5 S5 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 6, sized as stage 0
@@ -187,8 +187,8 @@ XMNR6 D6 T6 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA6 C6 T5 U6 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR6 U6 T6 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR6 S6 C6 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN6 VSS C6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XMCP6 VDD C6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMCN6 VSS C6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP6 VDD C6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK6 S6 N6 KP6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG6 KP6 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK6 S6 N6 KN6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -199,8 +199,8 @@ XMJN6 M6 N6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMJP6 M6 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBN6 B6 M6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP6 B6 M6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN6 T6 B6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP6 T6 B6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN6 T6 B6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP6 T6 B6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH6 S6 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends mkp_ring
