@@ -122,6 +122,42 @@ Leakage into IBIAS
 Channel noise of the tail
    With the window fixed the noise row was 24.5 uV at ss, 105 C, and the tail's channel noise was one of the three largest terms (8.2 uV a side), because a tail in weak inversion has the highest gm for its current. About 0.8 kOhm of res_high_po in each tail's source, and twice that in the tail diode's so that the ratio holds, cuts MT to 4.4 uV a side for 32 mV of the tail's headroom at ss (65 mV left). The row fell to 23.6 uV at ss, 105 C, and MF and the ring's PMOS leg remain the largest terms (8.3 uV and 8.4 uV a side).
 
+Rings
+-----
+
+Sources that stop between ramps
+   The first cut's rail sources switched off between the ramps of their own polarity, so they could not be long enough for the flicker budget. The nfet source MSN is now an exact copy of MF (nfet_01v8_lvt w=128 l=16) that conducts all the time into a cascode MCS. While no falling ramp runs, a keep-alive device MKA on the same gate line holds the cascode's drain VL just above its edge, and a ramp that lifts VL cuts it off. The pfet ramp source MSP takes its gate from a 1:4 copy of MF (ML into the diode MLP), which costs 7.5 uA a ring at the centre current instead of the 30 uA of the first cut's 1:1 leg.
+
+Fixed delay of the stage
+   The first cut's frequency went as the 0.8th power of the current because of 0.55 ns to 0.7 ns of fixed delay a stage. The falling ramp now reaches the stage's node S through a res_high_po resistor from the ramp capacitor C, so S trips I*R early and the period loses a constant C*R that cancels most of the fixed delay. The ring bench's fit gives c3/c1 of -0.005 at tt, -0.043 at ss and -0.088 at ff with the first sizes (ramp capacitors w=5.4, resistor l=16, schematic, ring bench).
+
+Capacitance of X across plots
+   The ring bench read the capacitance of X from an ac analysis and then ran a second operating point, which opened a new plot, so the value was lost and every level of the current waveform was empty. The ring then had no current and never started (tt, ss and ff alike). The value is kept in a shell variable before the second operating point.
+
+Span at ss and the tuning windows
+   With the first sizes the whole-circuit tuning run at tt, 1.62 V gave 10.8 MHz to 23.5 MHz (span 12.7 MHz), and the ring bench's slope at ss was a fifth lower, so ss would have missed the 12 MHz row. The tuning bench also could not fit three periods of a 10 MHz ring into its 0.25 us window after the step, because X slews at about 0.26 V/us. The ramp capacitors went to w=3.9 and the resistor to l=22, and the tuning bench now runs each level as its own transient from the operating point and counts whole periods between the first and last rise of a 0.4 us window.
+
+Falling ramp out of headroom at ff, 1.62 V
+   With the cascode diode MCR at w=0.42 l=11, the whole-circuit run at ff, 1.62 V gave a span of 7.1 MHz, and the ring bench at ff, 1.62 V showed the frequency falling above 35 uA (21.5 MHz at 46 uA). At 44 uA the cascode gate VC sat at 1.18 V and VL at 0.65 V to 0.74 V, so S met VL near the detector's threshold of 0.81 V and the falling ramp stalled (scratch transient, ff, 105 C, 1.62 V). MCR at l=6 lowers VC by about 0.15 V and leaves VM, MSN's drain, at 0.22 V at ss, -40 C, 44 uA, where MSN stays in saturation. The ring then runs to 33 MHz at 46 uA at ff, 1.62 V (schematic, ring bench).
+
+Frequency lost in the drawn ring
+   The extracted ring runs 1% slower than the schematic at 15 uA but 19% slower at 45 uA at tt and 22% slower at ss, so the span shrinks (ring_block bench, extracted). Scratch runs that removed the wiring of one net at a time put most of the loss on the ramp nodes S and C and on the taps. The wiring of the shared lines VL, VH and VM (66 fF to 80 fF each) is charged at the start of every ramp by a swing that grows with the current, which also bends the curve at the high end. The ramp capacitors were re-centred on the extracted ring (w=4.4), and the tap drivers widened (nfet w=2, pfet w=3) to drive the 18 fF of drawn tap wiring, which gave 0.6 MHz more span at ss (12.5 MHz against 11.9 MHz from 15 uA to 45 uA, ring_block bench, extracted).
+
+Layout of the ring
+------------------
+
+Detector and buffer wiring
+   The ring's first drawing gave each net one met2 track per channel and joined the channels with met3 straps across four channels. The detector output N then carried about 17 fF of wire against about 4 fF of gate load, and with similar loads on the buffers, taps and ramp nodes the extracted frequency at 30 uA was 40% below the schematic. The stage logic is now drawn as one strip with shared poly gates, so N carries 1.9 fF, M 0.8 fF and B 2.5 fF.
+
+Taps crossing the resistor
+   With the resistor as a row in the stack, each tap crossed the 26 um resistor body to reach the ramp pfets. The resistor now stands upright beside the rows with its C end near the capacitor rows, and the switches sit in the logic strip. The tap wiring fell from 26 fF to 19 fF, and links at 1.2 um pitch instead of 0.6 um brought it to 17.6 fF with 0.7 fF of spread over the seven taps.
+
+Even and odd stage heights
+   Even and odd stages differ in their power-down hold device (pfet or nfet). When each strip took its own rail heights, supply and bias tracks merged across stages at different heights and LVS found VDD shorted to the taps. Every stage now takes the rail heights of the tallest.
+
+Contact enclosure on a taller strip
+   A tap driver pfet of w=4 made it the tallest pfet of the logic strip, which raised the strip's rails, and one contact column per stage was left with 0.03 um of met1 below its lowest mcon and 0.045 um at its sides (m1.5 in Magic and KLayout). The driver pfet is w=3, the height of the power-down hold pfet that already sets the strip, and the rings pass DRC.
+
 Simulation time
 ---------------
 
