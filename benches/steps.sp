@@ -2,7 +2,7 @@
 .include benches/harness.sp
 
 * Reset is released at 100 ns and power-down at 100 ns, so the logic's 96-sample
-* reload ends at 2.5 us. -FS is judged from 2.55 us. After the step to +FS the
+* reload ends at 2.5 us. -FS is judged from 2.6 us. After the step to +FS the
 * front end takes about 0.5 us to settle, because X slews at about 0.26 V/us.
 .param fs=40e6 vcm=0.6 full=0.2 release=0.1u first=2.8u second=3.4u stop=3.7u
 
