@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan later added three cases. Each finding below held for the plan, was fixed in the design, and names the run that covers it. Where a run does not cover a finding yet, the reason is given and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, a second reading of the plan later added three cases, and a third review followed the first transistor cut. Each finding below held for the plan, was fixed in the design, and names the run that covers it. Where a run does not cover a finding yet, the reason is given and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -81,8 +81,66 @@ Second review
    * - Starving devices large enough for the flicker budget load X with about 50 pF and stop acting as current sources once they switch every cycle.
      - serious
      - Each ring has one source per rail, so X drives three devices (MF, the ring's nfet source and its PMOS leg) instead of nine. The sources still stop between ramps of their own polarity, and with the area that the flicker budget needs (w=32 l=16) the ring ran 27% fast and its first period was 40% off. The copies stay at w=8 l=4 until the sources conduct continuously.
-     - Still open. The noise row stands in ``signoff/pending`` at 39.0 uV to 50.3 uV over the three corners and both temperature ends (CI run of this change, schematic).
+     - The sources now conduct continuously (third review). The noise row stands in ``signoff/pending`` at 17.0 uV to 25.2 uV.
    * - Ring frequency falls below 8 MHz at ff, -40 C, 1.98 V, a combination that no signed-off corner runs.
      - moderate
      - The centre frequency is raised to about 19.3 MHz at tt (tuning bench, mid level), with the span unchanged in proportion.
-     - One run of the tuning bench at ff, -40 C, 1.98 V outside the sign-off (signoff sim, schematic) gives 9.5 MHz at the lowest and a span of 17.5 MHz. No row runs this crossing yet; the crossed corners stand in ``signoff/pending``.
+     - ``make crossed`` runs the loop, noise and ring benches at ss with 105 C, ff with -40 C and the resistor and capacitor corners against the transistor ones, outside the sign-off (figures in the README). Its whole-circuit tuning runs were not repeated on the final circuit and stand in ``signoff/pending``.
+
+Third review
+------------
+
+The first transistor cut was reviewed from its netlists and from the figures of its sign-off run, and the revised plan was checked by one more reviewer with single-device and first-cut-ring simulations at the corners. Figures below come from the CI run of this change unless a line names another run. The gm and mirror blocks and the ring are simulated from their extracted layouts there; the bias, sampler and clock driver are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The front end leaves its window at both extreme corners: MT had -65 mV of headroom at ss, -40 C, 1.62 V and MP -153 mV at ff, 105 C, 1.98 V, and the transconductance spread from 215 to 323 uA/V.
+     - serious
+     - MP is a pfet_01v8_lvt w=200 l=4 and MT a pfet_01v8 w=320 l=4, both in weak inversion, MF an nfet_01v8_lvt w=128 l=16, and each tail has about 0.8 kOhm of source degeneration.
+     - ``headroom_mv`` of the headroom bench (schematic, ``make parts``): about 207 mV at tt, 65 mV at ss (MT) and 90 mV at ff (MP). The noise bench prints ``gm_ua_per_v`` at every corner and temperature end.
+   * - The noise was 39 to 50 uV against 20 uV, because the ring's nfet source stopped between ramps and could not be long.
+     - serious
+     - MSN is an exact copy of MF (w=128 l=16) that conducts continuously into a cascode, with a keep-alive device on the cascode's drain; the pfet ramp source takes its gate from a 1:4 copy.
+     - Noise row with a replica generated from the ring's own netlist (``make replica``). 17.0 uV to 25.2 uV over the corners and both temperature ends, over 20 uV in four of the six runs, so the row stays in ``signoff/pending`` after four recorded attempts.
+   * - The tuning curve went as the 0.8th power of the current, so HD3 would be about -55 dBc at -3 dBFS.
+     - serious
+     - A resistor between the ramp capacitor and the switch node cancels most of the stage's fixed delay.
+     - Ring bench c3/c1 at every corner on the extracted ring: 0.017 at tt, 0.089 at ss and 0.185 at ff against 0.015, listed as ``ring_linearity``. The model's sndr row will judge its effect once the model is built.
+   * - Rs chosen at tt put fmin below 8 MHz at ff, 105 C.
+     - serious
+     - Rs is 13.45 kOhm, and the ring is centred on its extracted layout.
+     - Tuning rows at both supply ends of every corner: fmin, fmax and span met on the extracted ring.
+   * - An MF of W/L 4 missed the second headroom inequality at ff.
+     - serious
+     - MF is an nfet_01v8_lvt at W/L 8 and L=16.
+     - Headroom bench at ff, and the wakeup row with the larger X.
+   * - The first cut's PMOS bias leg cost 30 uA a ring, and with a keep-alive the macro would draw 310 to 316 uA.
+     - serious
+     - The PMOS leg is a 1:4 copy into the ramp source.
+     - Active row at tt.
+   * - Holding X at its operating voltage in power-down would leave the keep-alive and the PMOS leg drawing current.
+     - serious
+     - X is clamped to VSS in power-down, and the cascode gate, the PMOS leg's gate and the virtual rails go to their off rails.
+     - Sleep row at every corner at 105 C, and the wakeup row.
+   * - The power-down current was 4.22 uA at ff, 105 C.
+     - serious
+     - The reference is opened at the diode's foot, and the ring's holds keep every off pfet without the supply across it.
+     - Sleep row, and the planted fault ``reference_switch_left_out``, now judged at every corner.
+   * - CI took about 265 CPU-minutes on 8 cores, more than a 2-core machine can run in its 120-minute limit.
+     - serious
+     - Tuning levels each from their own operating point, shorter steps and wake-up runs, the pulling bench without the sampler, faults on short rows.
+     - The README's CPU table from the CI run of this change, with its sum.
+   * - The sampler decides rising taps later than falling ones, and its worst clock-to-Q was 9.6 ns at tt.
+     - moderate
+     - The metastable dead band is measured by bisection.
+     - ``make sampler`` at tt, ss and ff (figures in the README). The asymmetry stays listed as ``sampler_timing`` until the model takes it.
+   * - The loops' phase margin was shown at zero input only.
+     - moderate
+     - The loop bench breaks each loop at -FS, 0 and +FS and prints the worst.
+     - Stability row at every corner.
