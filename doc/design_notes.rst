@@ -122,6 +122,9 @@ Leakage into IBIAS
 Channel noise of the tail
    With the window fixed the noise row was 24.5 uV at ss, 105 C, and the tail's channel noise was one of the three largest terms (8.2 uV a side), because a tail in weak inversion has the highest gm for its current. About 0.8 kOhm of res_high_po in each tail's source, and twice that in the tail diode's so that the ratio holds, cuts MT to 4.4 uV a side for 32 mV of the tail's headroom at ss (65 mV left). The row fell to 23.6 uV at ss, 105 C, and MF and the ring's PMOS leg remain the largest terms (8.3 uV and 8.4 uV a side).
 
+Noise at 105 C
+   The noise row stays over 20 uV at tt and ss at 105 C, ss at -40 C and ff at 105 C after four recorded attempts, each measured at ss, 105 C with the noise bench (schematic). With the window fixed the row gave 24.8 uV. A second sizing of the front end gave 24.5 uV. MT at L=8 and L=16 and 30 kOhm of sink degeneration were tried next and not kept. The fourth attempt, about 0.8 kOhm in each tail's source, gave 23.6 uV. With the new ring's sources in the replica and the extracted gm and mirror the row reads 17.0 uV to 25.2 uV. At ss, 105 C the largest terms, each a side, are the ring's PMOS leg (ML 8.4 uV, MLP 6.0 uV) and MF (8.3 uV), then MT (5.5 uV), MSN (4.2 uV), Rs (4.0 uV), the tail degeneration (4.0 uV) and the sink degeneration (3.5 uV). A 1:1 PMOS leg would bring the row to about 20.6 uV at ss, 105 C, but it costs about 45 uA that the active row cannot give, so the row stays open with its best figure.
+
 Rings
 -----
 
@@ -157,6 +160,12 @@ Even and odd stage heights
 
 Contact enclosure on a taller strip
    A tap driver pfet of w=4 made it the tallest pfet of the logic strip, which raised the strip's rails, and one contact column per stage was left with 0.03 um of met1 below its lowest mcon and 0.045 um at its sides (m1.5 in Magic and KLayout). The driver pfet is w=3, the height of the power-down hold pfet that already sets the strip, and the rings pass DRC.
+
+Whole circuit on the drawn core
+--------------------------------
+
+Last reload sample judged
+   The steps run was shortened to 3.7 us, and its first judged sample moved to 2.55 us. That sample still fell in the 96-sample reload after power-down release, so each ring's code read 0 and the run counted three bad samples at every corner (one a ring and one of the wrong sign). Judging from 2.6 us, as before, gives no bad sample at tt, ss or ff (signoff sim, extracted core).
 
 Simulation time
 ---------------
