@@ -167,6 +167,9 @@ Whole circuit on the drawn core
 Last reload sample judged
    The steps run was shortened to 3.7 us, and its first judged sample moved to 2.55 us. That sample still fell in the 96-sample reload after power-down release, so each ring's code read 0 and the run counted three bad samples at every corner (one a ring and one of the wrong sign). Judging from 2.6 us, as before, gives no bad sample at tt, ss or ff (signoff sim, extracted core).
 
+Crossed corners
+   ``make crossed`` ran the loop, noise and ring benches once at ss with 105 C, ff with -40 C, and the resistor and capacitor corners against the transistor ones (ss with both low, ff with both high), on the extracted core. The loops keep 68 to 71 degrees. The noise, whose bench sweeps both temperature ends itself, is worst at ff with resistors high (26.3 uV at 105 C), where Rs is 14% high and the transconductance lower. At ss, 105 C, 1.62 V the ring runs to 24.4 MHz at 46 uA and no faster at 60 uA, so it gives only 10.4 MHz from 15.5 uA to 44.5 uA. The curve flattens as at ff, 1.62 V before the cascode diode was shortened, which points again at the falling ramp's headroom under VL. At ff, -40 C, 1.98 V the ring reaches 41.5 MHz at 60 uA, over the 37 MHz that the overload case allows. Neither is mended yet, and both stand in ``signoff/pending``.
+
 Simulation time
 ---------------
 
