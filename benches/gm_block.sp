@@ -21,5 +21,8 @@ dc itest -20u 20u 40u
 let rs = (v(sp)[1] - v(sp)[0]) / 40e-3
 echo "rs_kohm = $&rs"
 print v(sp)
+
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

@@ -24,5 +24,8 @@ echo "error_pct = $&worst"
 echo "offset_pct = $&offset"
 echo "vgs_v = $&vgs"
 print error v(gate)
+
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

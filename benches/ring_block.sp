@@ -69,5 +69,8 @@ echo "f30_mhz = $f30"
 echo "f45_mhz = $f45"
 let span = $f45 - $f15
 echo "span_mhz = $&span"
+
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end

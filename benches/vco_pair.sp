@@ -92,5 +92,8 @@ let offset = 200 * abs(fp - fn) / (fp + fn)
 echo "fp_mhz = $&fp"
 echo "fn_mhz = $&fn"
 echo "offset_pct = $&offset"
+
+* CPU time of this run, for the README's table (scripts/cpu_table.py)
+rusage time
 .endc
 .end
