@@ -175,3 +175,6 @@ Simulation time
 
 Solver settings against simulated time
    On a 2.2 us whole-macro run of the first cut at tt (four at once, 8 cores), KLU took 266 s of analysis, KLU with trtol=20 256 s, with reltol=3e-3 and trtol=10 261 s, and with abstol=1e-10, chgtol=1e-15 and vntol=1e-5 309 s. The ring frequency moved by at most 0.16% and the supply current by 0.1%. None of these is worth its risk, so the whole-circuit decks keep KLU's defaults and the CPU time is cut by shorter runs.
+
+Cost of the drawn core
+   With the continuous ring sources and the extracted core a whole-macro transient costs about 400 s of CPU a simulated microsecond (steps at tt, 3.7 us, 1,485 s of analysis in the first CI run of the drawn core), against about 150 s for the first cut. The tuning levels now run as two transients of 0.6 us from their own operating points instead of one 1.4 us run with a slow step, and the steps and wake-up runs were cut to 3.7 us and 2.5 us once the wake-up was met with margin. The macro's sign-off still spent 21,575 s of analysis, about 360 CPU-minutes, and the steps row alone half of it. A step bound of 1 ns instead of 100 ps gave no saving on the tuning bench (597 s against 569 s of analysis, first ring sizes, schematic), because the ring edges already hold the step short.

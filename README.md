@@ -10,69 +10,92 @@ meerkat-phase is an open-loop VCO delta-sigma ADC hard macro for SKY130. It digi
  IBIAS, PD ─► mkp_bias ─► PBP, PBN, NBP, NBN           CLK, PD ─► mkp_clkdrv ┘
 ```
 
-This release is a first cut at the typical corner. Every row of the specification that has its parts runs, the whole circuit does its job at tt, and the rows that are not met yet stand in `signoff/pending` with their reasons. `signoff run` therefore ends with SIGNOFF OPEN, not SIGNOFF PASS: this macro is not signed off.
+Each ring's nfet source is an exact copy of the mirror device MF that conducts all the time into a cascode, and its pfet ramp source takes its gate from a 1:4 copy. A resistor between each stage's ramp capacitor and its switch node cancels most of the stage's fixed delay. The transconductor (mkp_gm), the mirrors (mkp_mirror) and the ring (mkp_ring, placed twice in mkp_vco) are drawn by one gdstk script, pass Magic and KLayout DRC and netgen LVS, and every row of the specification simulates their extracted netlists. The bias block, the sampler and the clock driver are still schematics.
+
+The macro is not signed off. The noise row is over its limit at 105 C and at ss, -40 C after four recorded attempts, and the model, the decimator, the logic's own rows and the datasheet are not built yet. These items, and every other figure not yet met, stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN.
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads) in one run: `.ci/run` on a clean clone of commit 3e09fe7 on 2026-12-20, which ran `signoff run signoff/adc.toml` whole (last line SIGNOFF OPEN). No figure here comes from a model or an extracted layout; none is drawn yet. Corners are those of the specification: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low).
+Figures come from one run, `.ci/run` on a clean clone of commit 73f1224 on 2026-12-20, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each figure below is marked "extracted core". No figure comes from a model; the model is not built yet. Corners are those of the specification: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner.
 
-| Row | Limit | Figure (worst) | Where | Range over the runs | Status | Source |
+| Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| noise | at most 20 uV | 50.3 uV | tt, -40 C | 39.0 to 50.3 uV over three corners and two temperatures | missed, pending | schematic |
-| noise_stretch | at most 12 uV | 50.3 uV | tt, -40 C | as noise | missed (stretch) | schematic |
-| fmin | at least 8 MHz | no value at ss, 1.62 V (the slow ring stops near full scale) | ss, 1.62 V | 11.4 to 13.6 MHz in the other five runs | not measured, pending | schematic |
-| fmax | at most 36 MHz | no value at ss, 1.62 V | ss, 1.62 V | 24.2 to 25.9 MHz in the other five runs | not measured, pending | schematic |
-| span | at least 12 MHz | 11.85 MHz, and no value at ss, 1.62 V | ff, 1.98 V | 11.85 to 14.36 MHz in the other five runs | missed, pending | schematic |
-| wakeup | at most 2 us | 2.12 us | ss | 1.64 us (ff), 1.67 us (tt) | missed at ss, pending | schematic |
-| sleep | at most 1 uA | 4.22 uA | ff, 105 C | 0.10 uA (ss), 0.70 uA (tt) | missed at ff, pending | schematic |
-| active | at most 320 uA | 278.0 uA | tt | | met | schematic |
-| stability | at least 60 deg | 64.8 deg | ss | 64.8 to 83.7 deg | met | schematic |
-| function_typical | at most 0 | 0 | tt | | met | schematic |
-| function | at most 0 | 0 | tt, ss, ff | 0 at every corner | met | schematic |
-| function_mismatch | at most 0 | 0 | tt, 5 samples | 0 in every sample | met | schematic |
-| sndr | at least 60 dB | none | | | not built, pending | model not built |
-| sndr_stretch | at least 66 dB | none | | | not built | model not built |
-| sndr_mismatch | at least 60 dB | none | | | not built, pending | model not built |
-| agreement | at most 2 % | none | | | not built, pending | model not built |
-| ideal_slope | 19 to 21 dB | none | | | not built, pending | model not built |
-| ideal_floor | at most 1 dB | none | | | not built, pending | model not built |
-| logic_bench | at most 0 | none | | | not built, pending | logic bench not built |
-| logic_reset | at most 0 | none | | | not built, pending | logic bench not built |
-| setup_slack | at least 0 ns | none | | | not built, pending | flow not built |
-| hold_slack | at least 0 ns | none | | | not built, pending | flow not built |
-| route | at most 0 | none | | | not built, pending | flow not built |
+| noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.11 uV (105 C) | 25.15 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
+| noise_stretch | at most 12 uV | 16.98 uV | as noise | 25.15 uV | missed (stretch) | extracted core |
+| fmin | at least 8 MHz | 10.97 MHz (ff, 1.98 V) | 13.43 MHz (1.62 V), 12.53 MHz (1.98 V) | 13.79 MHz (ss, 1.98 V) | met | extracted core |
+| fmax | at most 36 MHz | 25.51 MHz (ff, 1.62 V) | 27.20 MHz (1.62 V), 31.49 MHz (1.98 V) | 33.43 MHz (ss, 1.98 V) | met | extracted core |
+| span | at least 12 MHz | 12.38 MHz (ss, 1.62 V) | 13.77 MHz (1.62 V), 18.96 MHz (1.98 V) | 19.63 MHz (ss, 1.98 V) | met | extracted core |
+| wakeup | at most 2 us | 1.09 us (ff) | 1.16 us | 1.16 us (tt) | met | extracted core |
+| sleep | at most 1 uA | 0.008 uA (ss, 105 C) | 0.031 uA (105 C) | 0.151 uA (ff, 105 C) | met | extracted core |
+| active | at most 320 uA | | 302.8 uA | | met | extracted core |
+| stability | at least 60 deg | 67.4 deg (ss) | 70.3 deg | 71.5 deg (ff) | met | extracted core |
+| function_typical | at most 0 | | 0 | | met | extracted core |
+| function | at most 0 | 0 | 0 | 0 | met | extracted core |
+| function_mismatch | at most 0 | 0 | 0 in each of 5 samples | 0 | met | extracted core |
+| pulling (project row) | 0.9 to 1.1 | | 0.953 (77.9 kHz measured against 81.8 kHz expected) | | met | extracted core |
+| sndr, sndr_stretch, sndr_mismatch, agreement, ideal_slope, ideal_floor | see the specification | | | | not built, pending | model not built |
+| logic_bench, logic_reset | at most 0 | | | | not built, pending | logic bench not built |
+| setup_slack, hold_slack, route | at least 0 ns, at most 0 | | | | not built, pending | flow not built |
 
-The planted fault `reference_switch_left_out` could not be judged in this run: the sleep row already fails at ff without it, so it stands in `signoff/pending` until the sleep row passes at every corner.
+The planted fault `reference_switch_left_out` is judged at every corner and caught by the sleep row (faults check PASS). In the same run the drawn blocks' own configurations give:
 
-In the same run the noise bench names MF (28.0 uV each side, input-referred, at tt and -40 C), the replica of the ring's nfet source feeding the PMOS leg (13.5 uV) and the ring's nfet source (12.9 uV) as the largest contributors, and the tuning bench puts the rings between 11.4 MHz and 25.9 MHz over -FS to +FS at tt.
+| Configuration | Row | Limit | Figure | Status |
+|---|---|---|---|---|
+| mkp_gm | degeneration | 11.5 to 16.5 kOhm | 13.45 kOhm at tt | met |
+| mkp_mirror | match, match_mismatch | at most 1% | BLOCKMIRROR | met |
+| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | BLOCKRING | met |
+| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | BLOCKSPAN | missed at ss, pending |
+| mkp_vco | pair_offset | at most 0.5% | BLOCKVCO | met |
 
-Other figures, from single benches run with `signoff sim` outside the sign-off (schematic): one tuning run at ff, -40 C, 1.98 V, on the CI run's netlist before the junction areas of the PREF diode were corrected, gives 9.5 MHz at the lowest and a span of 17.5 MHz; the sampler bench, run in the previous session on the same sampler and clock driver, puts the worst clock-to-Q at 9.6 ns at tt and the flip of a rising tap 215 ps after CK (95 ps for a falling one). The ring and sampler benches are not run by `signoff run`, because no locked row reads them.
+Figures from runs outside the sign-off, each with `signoff sim` on the extracted core of this commit unless stated:
+
+| Run | Figure |
+|---|---|
+| ring bench, tt / ss / ff, on the extracted ring with its tap pfet at w=4 (one step before the final w=3) | c3/c1 of the tuning curve 0.017 / 0.089 / 0.185 (listed as `ring_linearity`); 35.7 / 28.9 / 33.8 MHz at 60 uA, about twice full scale; first period after power-down 12.5% / 9.4% / 11.0% short, the tenth within 0.4% |
+| `make sampler` (schematic) | a rising tap flips 165 / 251 / 132 ps after CK and a falling one 51 / 94 / 37 ps after, at tt / ss / ff; the metastable dead band is under 0.1 ps at every corner, and the slowest decision near it settles in 12.3 ns (ff), inside the 12.5 ns to the capture edge |
+| `make crossed`, loop, noise and ring benches | phase margin 68 to 71 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C the ring gives only 10.4 MHz from 15.5 uA to 44.5 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA (both listed) |
+| wakeup_short at ss (short sleep) | settle_us 1.01 us |
+| headroom bench (`make parts`, schematic, since it reads devices by name) | 218 mV at tt (MB), 65 mV at ss (MT), 90 mV at ff (MP), the least over -FS, 0 and +FS |
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off; only a last line of `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, the SKY130 PDK (sky130A) under `$PDK_ROOT`, GNU make and Python 3 with pytest.
+You need the `signoff` command (the project's sign-off; only a last line of `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout with the kit's set-up, the SKY130 PDK (sky130A) under `$PDK_ROOT`, GNU make and Python 3 with pytest and gdstk.
 
-Run the sign-off (it builds the logic and the sizing tables first):
+Draw the core and run the sign-off of the macro (the logic, the sizing tables and the replica of the ring's sources are built first):
 
+    make layout
     make signoff
 
 Run the tests:
 
     make test
 
-`.ci/run` does both on a fresh machine, after it installs pytest into `build/venv`.
+`.ci/run` does all of this on a fresh machine, after it installs pytest and gdstk into `build/venv`, and runs `signoff run` on every configuration in `signoff/`. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: mkp_gm, mkp_mirror, mkp_bias, mkp_ring, mkp_saff, mkp_clkdrv (leaf cells) and mkp_vco, mkp_sampler, mkp_adc (levels) |
-| `benches/` | ngspice testbenches, one a figure group |
+| `benches/` | ngspice testbenches, one a figure group, and `harness.sp`, the supply, reference, input, clock and logic loads that the whole-circuit decks share |
 | `rtl/` | SystemVerilog logic and its co-simulation wrapper |
-| `scripts/` | sizing tables (`make tables`) and the measurement scripts that benches call |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts and the phase decoder, and the planted fault |
-| `doc/` | design review and design notes |
+| `scripts/` | the layout script and its pictures, the ring-source replica, sizing tables, and the measurement scripts that benches call |
+| `signoff/` | the configurations (`adc.toml` for the macro, one for each drawn block), the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts and the phase decoder, and the planted faults |
+| `doc/` | design review, design notes and layout pictures |
+
+## Drawn core
+
+`scripts/layout.py` draws each cell from its schematic, reading every size by instance name, so a change of size in `spice/` is drawn by `make layout`. MF, MP, MT and MB are common-centroid pairs with Rs split symmetrically, and the ring is drawn once and placed twice, mirrored, in mkp_vco with its taps in matched order. Each drawn cell has its own configuration of kind analog with one row on that block alone.
+
+| Cell | Size (um) | Configuration and row |
+|---|---|---|
+| mkp_gm | 96.8 x 217.4 | `signoff/mkp_gm.toml`, degeneration (resistance between SP and SN) |
+| mkp_mirror | 79.6 x 98.3 | `signoff/mkp_mirror.toml`, match of the MF pair as drawn and over mismatch, and the planted layout fault `opening_strip_unwired` |
+| mkp_ring | 150.6 x 161.2 | `signoff/mkp_ring.toml`, frequency at 15, 30 and 45 uA and the span |
+| mkp_vco | 150.6 x 324.3 | `signoff/mkp_vco.toml`, frequency offset between the two rings at 30 uA |
+
+![mkp_ring](doc/layout_mkp_ring.png)
 
 ## Macro ports
 
@@ -100,40 +123,40 @@ After pd falls and after rst_n rises, the phase memory is reloaded for 96 sample
 
 ## Verification
 
-The sign-off configuration `signoff/adc.toml` is of kind models and includes the locked limits `signoff/adc.limits.toml`. It runs the benches at tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows at both supply ends of each corner.
+The sign-off configuration `signoff/adc.toml` is of kind models and includes the locked limits `signoff/adc.limits.toml`. It runs the benches at tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows at both supply ends of each corner. mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only) in every bench.
 
 | Bench | What runs | Prints |
 |---|---|---|
-| noise | mkp_gm, mkp_mirror, mkp_bias with a replica of the ring sources, .noise | vn_uvrms and the five largest contributors |
-| loop | mkp_gm, mkp_mirror, mkp_bias, each local loop broken at X (Middlebrook) | phase_margin_deg, headroom_mv |
-| ring | one ring fed from a replica of MF at 15, 30 and 45 uA | f15_mhz, f30_mhz, f45_mhz, nonlin_pct, i_ring_ua |
-| sampler | one SAFF with its tap pair and the clock driver, tap edge swept across CK in 10 ps steps | flip_ps, tcq_worst_ns, i_sampler_ua |
-| tuning | mkp_adc with CLK, DC inputs of 0, -FS and +FS | fmin_mhz, fmax_mhz, span_mhz |
-| wakeup | mkp_adc, PD released at 0.5 us | settle_us, and the bias, X and ring settle times |
+| noise | mkp_gm, mkp_mirror, mkp_bias with a replica of the ring sources generated from `spice/mkp_ring.sp`, .noise at -40 C and 105 C | vn_uvrms, gm_ua_per_v and the five largest contributors with their flicker and thermal parts |
+| loop | mkp_gm, mkp_mirror, mkp_bias, each local loop broken at X (Middlebrook) at -FS, 0 and +FS | phase_margin_deg, the worst |
+| ring | one ring fed from a replica of MF at eight currents from 13.8 uA to 60 uA, and a power-down window (no row) | frequencies, the cubic fit's c3/c1, first-period error after power-down, ring current |
+| sampler | one SAFF with its tap pair and the clock driver; bisection for the flip point, settling near it (no row, `make sampler`) | flip_rise_ps, flip_fall_ps, dead_band_*_ps, resolve_*_ns |
+| tuning | mkp_adc with CLK, -FS and +FS each from its own operating point | fmin_mhz, fmax_mhz, span_mhz |
+| wakeup | mkp_adc, PD released at 0.2 us from the leakage equilibrium of a long sleep | settle_us, and the bias, X and ring settle times |
 | sleep | mkp_adc in power-down at 105 C, CLK running | ipd_ua (VDD and IBIAS pins together) |
 | active | mkp_adc at zero input | idd_ua (VDD and IBIAS pins together) |
 | steps | mkp_adc and the logic in Icarus, -FS, +FS and 1.5 times full scale | bad_samples, sign_errors, each ring's mean frequency |
-| sine | mkp_adc and the logic, -1 dBFS at 100 kHz over 400 samples | bad_samples |
+| sine | mkp_adc and the logic, -1 dBFS at 100 kHz over half a period | bad_samples |
+| pulling | front end, bias and both rings without the sampler, +0.5% of full scale for 10 us | pulling_ratio, the measured P-N frequency difference over the one expected from the ±10% levels |
 
-A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it.
+A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it. The planted fault `opening_strip_unwired` leaves one diffusion strip of every MOS row unwired in the layout script, and LVS of mkp_mirror must fail with it.
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). These are the figures printed by the CI run named under Results (`.ci/run` on a clean clone of commit 3e09fe7, 8 cores, one thread a run). The whole `signoff run` took 49 min 27 s of wall time and 264 min 54 s of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). These are the figures printed by the first CI run of this change, on commit fb569a3 with the same circuits and benches (8 cores, one thread a run), which stopped after the macro's sign-off because the block benches did not yet print their CPU time. The sign-off of the macro took 62 min 37 s of wall time and 346 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| noise | 6 (three corners, two temperatures) | 0.4 | 0.1 |
-| loop | 3 | 0.4 | 0.1 |
-| tuning | 6 (three corners, two supplies) | 5088 | 883 |
-| wakeup | 3 | 1805 | 633 |
-| sleep | 3 (105 C) | 95 | 34 |
-| sleep with the planted fault | 3 | 76 | 26 |
-| active | 1 (tt) | 506 | 506 |
-| steps | 8 (three corners and five mismatch samples at tt) | 6503 | 845 |
-| sine | 1 (tt) | 2119 | 2119 |
-| all | 34 | 16193 | |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 127 | 43 |
+| active | 1 | 292 | 292 |
+| loop | 3 | 4 | 1 |
+| noise | 6 | 6 | 2 |
+| pulling | 1 | 1685 | 1685 |
+| sine | 1 | 2771 | 2771 |
+| sleep | 3 | 175 | 60 |
+| steps | 8 (three corners, five mismatch samples at tt) | 11198 | 1485 |
+| tuning | 6 (three corners, two supplies) | 2959 | 569 |
+| wakeup | 3 | 2360 | 830 |
+| all, macro | 35 | 21575 | |
 
-A second CI run, on the following commit (documents only), gave the same figures in 55 min 11 s of wall time and 19421 s of analysis CPU time in all (steps 8637 s, tuning 5520 s, sine 2432 s), so these times vary by about a fifth from run to run on this machine.
-
-The ring and sampler benches are not part of the sign-off run; the sampler bench takes about 8 minutes a corner.
+The whole of CI is far over its budget of 150 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The drawn core costs about 400 s of CPU a simulated microsecond in a whole-macro transient, more than the first cut's 150 s, and the steps row alone (three corners and five mismatch samples of 3.7 us each) takes half of the total.
