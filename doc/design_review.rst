@@ -111,7 +111,7 @@ The first transistor cut was reviewed from its netlists and from the figures of 
    * - The tuning curve went as the 0.8th power of the current, so HD3 would be about -55 dBc at -3 dBFS.
      - serious
      - A resistor between the ramp capacitor and the switch node cancels most of the stage's fixed delay.
-     - Ring bench c3/c1 at every corner on the extracted ring: 0.017 at tt, 0.089 at ss and 0.185 at ff against 0.015, listed as ``ring_linearity``. The model's sndr row will judge its effect once the model is built.
+     - Ring bench c3/c1 at every corner on the extracted ring (run with the tap pfet at w=4, one step before the final w=3): 0.017 at tt, 0.089 at ss and 0.185 at ff against 0.015, listed as ``ring_linearity``. The model's sndr row will judge its effect once the model is built.
    * - Rs chosen at tt put fmin below 8 MHz at ff, 105 C.
      - serious
      - Rs is 13.45 kOhm, and the ring is centred on its extracted layout.
