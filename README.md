@@ -37,15 +37,15 @@ Figures come from one run, `.ci/run` on a clean clone of commit 73f1224 on 2026-
 | logic_bench, logic_reset | at most 0 | | | | not built, pending | logic bench not built |
 | setup_slack, hold_slack, route | at least 0 ns, at most 0 | | | | not built, pending | flow not built |
 
-The planted fault `reference_switch_left_out` is judged at every corner and caught by the sleep row (faults check PASS). In the same run the drawn blocks' own configurations give:
+The planted fault `reference_switch_left_out` is judged at every corner and caught by the sleep row, and the layout fault `opening_strip_unwired` is caught by LVS of mkp_mirror (both faults checks PASS). In the same run the drawn blocks' own configurations give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
-| mkp_gm | degeneration | 11.5 to 16.5 kOhm | 13.45 kOhm at tt | met |
-| mkp_mirror | match, match_mismatch | at most 1% | BLOCKMIRROR | met |
-| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | BLOCKRING | met |
-| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | BLOCKSPAN | missed at ss, pending |
-| mkp_vco | pair_offset | at most 0.5% | BLOCKVCO | met |
+| mkp_gm | degeneration | 11.5 to 16.5 kOhm | 12.09 kOhm (ff) to 14.77 kOhm (ss) | met |
+| mkp_mirror | match, match_mismatch | at most 1% | 0.0001% as drawn (worst, ff); 0.57% three sigma over 20 mismatch samples at tt | met |
+| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | 30 uA: 20.58 MHz (ff) to 23.14 MHz (tt); 15 uA: 11.54 MHz (ff) at the lowest; 45 uA: 30.42 MHz (tt) at the highest | met |
+| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | 12.54 MHz (ss) to 16.69 MHz | missed at ss, pending |
+| mkp_vco | pair_offset | at most 0.5% | 0.0005% at the worst (ss) | met |
 
 Figures from runs outside the sign-off, each with `signoff sim` on the extracted core of this commit unless stated:
 
@@ -143,20 +143,23 @@ A sample is bad when either ring's code differs by two states or more from that 
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). These are the figures printed by the first CI run of this change, on commit fb569a3 with the same circuits and benches (8 cores, one thread a run), which stopped after the macro's sign-off because the block benches did not yet print their CPU time. The sign-off of the macro took 62 min 37 s of wall time and 346 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The sign-off of the macro took 61 min 1 s of wall time and 328 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts, and the whole of `.ci/run` took 65 min 26 s and 339 min.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| sleep with the planted fault `reference_switch_left_out` | 3 | 127 | 43 |
-| active | 1 | 292 | 292 |
-| loop | 3 | 4 | 1 |
-| noise | 6 | 6 | 2 |
-| pulling | 1 | 1685 | 1685 |
-| sine | 1 | 2771 | 2771 |
-| sleep | 3 | 175 | 60 |
-| steps | 8 (three corners, five mismatch samples at tt) | 11198 | 1485 |
-| tuning | 6 (three corners, two supplies) | 2959 | 569 |
-| wakeup | 3 | 2360 | 830 |
-| all, macro | 35 | 21575 | |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 121 | 41 |
+| active | 1 | 272 | 272 |
+| loop | 3 | 3 | 1 |
+| noise | 6 | 7 | 2 |
+| pulling | 1 | 1773 | 1773 |
+| sine | 1 | 2574 | 2574 |
+| sleep | 3 | 152 | 52 |
+| steps | 8 (three corners, five mismatch samples at tt) | 10282 | 1350 |
+| tuning | 6 (three corners, two supplies) | 2792 | 529 |
+| wakeup | 3 | 2214 | 796 |
+| all, macro | 35 | 20191 | |
+| ring_block (mkp_ring) | 3 | 303 | |
+| vco_pair (mkp_vco) | 3 | 163 | |
+| gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
 
 The whole of CI is far over its budget of 150 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The drawn core costs about 400 s of CPU a simulated microsecond in a whole-macro transient, more than the first cut's 150 s, and the steps row alone (three corners and five mismatch samples of 3.7 us each) takes half of the total.
