@@ -65,16 +65,23 @@ let ifn = 1e6*@m.xmir.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
 print v(inp) v(sp) v(sn) v(xp) v(xn) ifp ifn
 print h_mtp h_mtn h_mpp h_mpn h_mbp h_mbn h_mfp h_mfn
 let headroom = 1e9
+let found = 0
 set worstname = none
 foreach dev mtp mtn mpp mpn mbp mbn mfp mfn
   let least = vecmin(h_$dev)
   if least < headroom
     let headroom = least
+    let found = 1
     set worstname = $dev
   end
 end
-echo "headroom_mv = $&headroom"
-echo "headroom_device: $worstname"
+* A device that could not be read leaves no worst, and then no figure is printed
+if found = 0
+  echo "headroom: no device's headroom could be read, so no figure is printed"
+else
+  echo "headroom_mv = $&headroom"
+  echo "headroom_device: $worstname"
+end
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time
 .endc
