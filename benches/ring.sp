@@ -195,6 +195,8 @@ meas tran e11 when v(t3)=$&half rise=11 from=20n
 * frequency over the whole periods of each window, from 100 ns after its step
 * X still settles a little after each step, so each frequency is moved from the current
 * that X's mean over the window stands for to the level itself
+* A window without two whole periods leaves no figure to print
+set ok = 1
 let fmeas = vector(8)
 set wfrom = ( 450 840 1340 1720 2030 2280 2510 2720 )
 set wto = ( 740 1240 1620 1930 2180 2410 2620 2800 )
@@ -202,9 +204,16 @@ set wop = ( 5 6 7 8 9 10 11 12 )
 foreach n 1 2 3 4 5 6 7 8
   let tfrom = $wfrom[$n]*1e-9
   let tto = $wto[$n]*1e-9
+  let wa = 0
+  let wb = 0
+  let wl = 0
   meas tran wa when v(t3)=$&half rise=1 from=$&tfrom
   meas tran wb when v(t3)=$&half rise=2 from=$&tfrom
   meas tran wl when v(t3)=$&half rise=LAST from=$&tfrom to=$&tto
+  if wa < tfrom or wb <= wa or wl <= wb
+    set ok = 0
+    let wl = wb + 1e-9
+  end
   meas tran vxm avg v(x) from=$&wa to=$&wl
   let nper = floor((wl - wa)/(wb - wa) + 0.5)
   let fw = nper/(wl - wa)
@@ -283,29 +292,33 @@ let span155 = ftt2 - ftt1
 let span168 = fss2 - fss1
 
 * print figures
-echo "f0_mhz = $&f0m"
-echo "f138_mhz = $&f138"
-echo "f192_mhz = $&f192"
-echo "f246_mhz = $&f246"
-echo "f354_mhz = $&f354"
-echo "f408_mhz = $&f408"
-echo "f462_mhz = $&f462"
-echo "f155_mhz = $&ftt1"
-echo "f445_mhz = $&ftt2"
-echo "f168_mhz = $&fss1"
-echo "f432_mhz = $&fss2"
-echo "span_138_462_mhz = $&span138"
-echo "span_155_445_mhz = $&span155"
-echo "span_168_432_mhz = $&span168"
-echo "f60_mhz = $&f60"
-echo "c1 = $&c1"
-echo "c2 = $&c2"
-echo "c3 = $&c3"
-echo "c3_over_c1 = $&c31"
-echo "i_ring_ua = $&iring30"
-echo "first_period_err_pct = $&err1"
-echo "tenth_period_err_pct = $&err10"
-echo "ipd_ua = $&ipd"
+if $ok = 0
+  echo "ring: a window held no two whole periods, so no figure is printed"
+else
+  echo "f0_mhz = $&f0m"
+  echo "f138_mhz = $&f138"
+  echo "f192_mhz = $&f192"
+  echo "f246_mhz = $&f246"
+  echo "f354_mhz = $&f354"
+  echo "f408_mhz = $&f408"
+  echo "f462_mhz = $&f462"
+  echo "f155_mhz = $&ftt1"
+  echo "f445_mhz = $&ftt2"
+  echo "f168_mhz = $&fss1"
+  echo "f432_mhz = $&fss2"
+  echo "span_138_462_mhz = $&span138"
+  echo "span_155_445_mhz = $&span155"
+  echo "span_168_432_mhz = $&span168"
+  echo "f60_mhz = $&f60"
+  echo "c1 = $&c1"
+  echo "c2 = $&c2"
+  echo "c3 = $&c3"
+  echo "c3_over_c1 = $&c31"
+  echo "i_ring_ua = $&iring30"
+  echo "first_period_err_pct = $&err1"
+  echo "tenth_period_err_pct = $&err10"
+  echo "ipd_ua = $&ipd"
+end
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time
 .endc
