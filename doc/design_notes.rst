@@ -170,6 +170,9 @@ Last reload sample judged
 Crossed corners
    ``make crossed`` ran the loop, noise and ring benches once at ss with 105 C, ff with -40 C, and the resistor and capacitor corners against the transistor ones (ss with both low, ff with both high), on the extracted core. The loops keep 68 to 71 degrees. The noise, whose bench sweeps both temperature ends itself, is worst at ff with resistors high (26.3 uV at 105 C), where Rs is 14% high and the transconductance lower. At ss, 105 C, 1.62 V the ring runs to 24.4 MHz at 46 uA and no faster at 60 uA, so it gives only 10.4 MHz from 15.5 uA to 44.5 uA. The curve flattens as at ff, 1.62 V before the cascode diode was shortened, which points again at the falling ramp's headroom under VL. At ff, -40 C, 1.98 V the ring reaches 41.5 MHz at 60 uA, over the 37 MHz that the overload case allows. Neither is mended yet, and both stand in ``signoff/pending``.
 
+Figures printed from failed measurements
+   The ring bench filled its frequency vector with the preset values 0 to 7 when the ring did not start, and printed them as frequencies, and the headroom bench printed 1e9 mV when it could not read a device, as on an extracted netlist. Neither feeds a row, but both figures were wrong. The ring bench now prints nothing unless every window holds two whole periods, and the headroom bench prints nothing unless it read at least one device.
+
 Simulation time
 ---------------
 
