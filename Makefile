@@ -1,7 +1,7 @@
 # meerkat-phase build
 
 PYTHON ?= python3
-RTL := rtl/mkp_phase.sv rtl/mkp_digital.sv rtl/mkp_cosim.sv
+RTL := rtl/mkp_phase.sv rtl/mkp_sinc2.sv rtl/mkp_digital.sv rtl/mkp_cosim.sv
 
 .PHONY: all rtl tables replica test signoff clean
 

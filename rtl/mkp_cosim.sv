@@ -14,7 +14,8 @@ module mkp_cosim (
     mkp_digital logic_core (
         .clk(in_bits[16]), .rst_n(in_bits[15]), .pd(in_bits[14]),
         .qn(in_bits[13:7]), .qp(in_bits[6:0]),
-        .code_p(code_p), .code_n(code_n), .code(code)
+        .code_p(code_p), .code_n(code_n), .code(code),
+        .dout(), .dout_valid()
     );
 
     assign out_bits = {code, code_n, code_p};

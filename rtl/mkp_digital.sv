@@ -5,14 +5,16 @@
 module mkp_digital #(
     parameter int RELOAD_SAMPLES = 96
 ) (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              pd,
-    input  logic [6:0]        qp,
-    input  logic [6:0]        qn,
-    output logic [3:0]        code_p,
-    output logic [3:0]        code_n,
-    output logic signed [4:0] code
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               pd,
+    input  logic [6:0]         qp,
+    input  logic [6:0]         qn,
+    output logic [3:0]         code_p,
+    output logic [3:0]         code_n,
+    output logic signed [4:0]  code,
+    output logic signed [18:0] dout,
+    output logic               dout_valid
 );
 
     logic [1:0] reset_sync;
@@ -75,5 +77,11 @@ module mkp_digital #(
     );
 
     assign code = $signed({1'b0, code_p}) - $signed({1'b0, code_n});
+
+    // Decimate, restarting with the phase memory
+    mkp_sinc2 decimator (
+        .clk(clk), .rst_n(local_rst_n), .clear(reload),
+        .code(code), .dout(dout), .dout_valid(dout_valid)
+    );
 
 endmodule
