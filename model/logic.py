@@ -70,11 +70,12 @@ def run(qp, qn, pd=None, rst_n=None):
     record in reset, as if rst_n had been low before cycle 0.
 
     Latency: code_p after cycle m is the advance from the word of cycle m-2 to that of
-    cycle m-1. Once rst_n has been high for three cycles and pd low for the two before,
-    the phase memory reloads for 96 cycles with the codes held at 0. The decimator starts
-    on the first cycle s after the reload, and its word k is read out after cycle
-    s+127+128k. That word is the triangle-weighted sum of code over cycles s+128k-130 to
-    s+128k+124, with dout_valid high for that one cycle from word 2 onwards.
+    cycle m-1. The codes read 0 from three cycles after pd rises until 98 cycles after
+    the last cycle with pd high, and until 100 cycles after the last cycle with rst_n
+    low, while the synchronisers settle and the phase memory reloads. The decimator
+    starts on the first cycle s after the reload, and its word k is read out after cycle s+127+128k. That word is
+    the triangle-weighted sum of code over cycles s+128k-130 to s+128k+124, and dout_valid
+    is high for that one cycle from word 2 onwards.
     """
     qp = np.asarray(qp)
     qn = np.asarray(qn)
