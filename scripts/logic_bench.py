@@ -40,10 +40,14 @@ def stimulus(cycles):
         states = vco.sampled_states(phase, frequency, SAMPLE_PERIOD, RISE_DELAY, FALL_DELAY)
         words[name] = vco.tap_words(states).astype(np.int64)
 
-    # Flip one tap in a few words
+    # Flip one tap in a few words, moving on from taps whose flip gives another state
+    states = set(int(word) for word in vco.WORDS)
     for cycle, name, tap in BUBBLES:
-        if cycle < cycles:
-            words[name][cycle] ^= 1 << tap
+        if cycle >= cycles:
+            continue
+        word = int(words[name][cycle])
+        flips = [word ^ (1 << ((tap + step) % vco.TAPS)) for step in range(vco.TAPS)]
+        words[name][cycle] = next(flip for flip in flips if flip not in states)
 
     pd = np.zeros(cycles, dtype=bool)
     rst_n = np.ones(cycles, dtype=bool)
