@@ -14,7 +14,7 @@ MASK = (1 << DOUT_BITS) - 1
 def _decode_word(word):
     level = [((word ^ ODD_TAPS) >> k) & 1 for k in range(7)]
 
-    # Majority of each tap and its neighbours; the code wraps with an inversion
+    # Take the majority of each tap and its neighbours, inverted across the wrap
     before = [1 - level[6]] + level[:6]
     after = level[1:] + [1 - level[0]]
     cleaned = [int(before[k] + level[k] + after[k] >= 2) for k in range(7)]

@@ -21,6 +21,8 @@ SAMPLE_PERIOD = 25e-9
 CENTRE_HZ = 19e6
 DEVIATION_HZ = 7.6e6
 SINE_HZ = 21e3
+
+# Sampler decisions at tt
 RISE_DELAY = 165e-12
 FALL_DELAY = 51e-12
 
@@ -41,7 +43,7 @@ def stimulus(cycles):
         words[name] = vco.tap_words(states).astype(np.int64)
 
     # Flip one tap in a few words, moving on from taps whose flip gives another state
-    states = set(int(word) for word in vco.WORDS)
+    states = set(int(word) for word in vco.tap_words(np.arange(vco.STATES)))
     for cycle, name, tap in BUBBLES:
         if cycle >= cycles:
             continue
