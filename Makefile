@@ -62,3 +62,8 @@ crossed: all
 
 clean:
 	rm -rf build
+
+# Logic through the OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
