@@ -7,12 +7,16 @@ RTL := rtl/mkp_phase.sv rtl/mkp_sinc2.sv rtl/mkp_digital.sv rtl/mkp_cosim.sv
 
 all: rtl tables replica
 
-# Logic for co-simulation
-rtl: build/rtl/mkp_cosim.vvp
+# Logic for co-simulation, and a short-reload build for the benches that start awake
+rtl: build/rtl/mkp_cosim.vvp build/rtl/mkp_cosim_awake.vvp
 
 build/rtl/mkp_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/rtl/mkp_cosim_awake.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -P mkp_cosim.RELOAD_SAMPLES=4 -o $@ $(RTL)
 
 # Ring source replica for the front-end benches
 replica: build/replica/mkp_ring_sources.sp
