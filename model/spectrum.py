@@ -143,29 +143,30 @@ def analyse(record, sample_rate_hz, full_scale, tone_hz=None, band_hz=BAND_HZ,
     }
 
 
-def noise_slope(record, sample_rate_hz, low_hz, high_hz, segment=2 ** 16, bands_per_decade=10):
-    """Slope of the noise density in dB a decade, fitted from low_hz to high_hz
-
-    The density is averaged over half-overlapping segments, then over log-spaced bands,
-    and a straight line in dB against log frequency is fitted to the bands.
-    """
+def noise_density(record, sample_rate_hz, segment=2 ** 16):
+    """Noise power a bin, averaged over half-overlapping segments"""
     values = _checked(record)
     if values.size < segment:
         raise SpectrumError(f"record of {values.size} samples is shorter than one segment of {segment}")
-    if not 0 < low_hz < high_hz <= sample_rate_hz / 2:
-        raise SpectrumError("fit range must lie between 0 and half the sample rate")
-    if low_hz < LOBE_BINS * 2 * sample_rate_hz / segment:
-        raise SpectrumError("fit range starts inside the DC lobe of a segment")
-
-    # Average segment spectra
     starts = range(0, values.size - segment + 1, segment // 2)
     density = np.zeros(segment // 2 + 1)
     for start in starts:
         frequency, power = power_spectrum(values[start:start + segment], sample_rate_hz)
         density += power
-    density /= len(starts)
+    return frequency, density / len(starts)
 
-    # Average log-spaced bands and fit
+
+def fit_slope(frequency, density, low_hz, high_hz, bands_per_decade=10):
+    """Slope in dB a decade of a straight line in dB against log frequency, over log-spaced bands"""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    bin_hz = frequency[1] - frequency[0]
+    if not 0 < low_hz < high_hz <= frequency[-1]:
+        raise SpectrumError("fit range must lie between 0 and half the sample rate")
+    if low_hz < 2 * LOBE_BINS * bin_hz:
+        raise SpectrumError("fit range starts inside the DC lobe")
+
+    # Average log-spaced bands
     decades = np.log10(high_hz / low_hz)
     edges = low_hz * 10 ** (np.arange(int(np.ceil(decades * bands_per_decade)) + 1) / bands_per_decade)
     edges[-1] = high_hz
@@ -181,5 +182,13 @@ def noise_slope(record, sample_rate_hz, low_hz, high_hz, segment=2 ** 16, bands_
         levels.append(_db(mean))
     if len(centres) < 3:
         raise SpectrumError("fewer than three bands in the fit range")
+
+    # Fit the line
     slope, _ = np.polyfit(centres, levels, 1)
     return float(slope)
+
+
+def noise_slope(record, sample_rate_hz, low_hz, high_hz, segment=2 ** 16, bands_per_decade=10):
+    """Slope of a record's noise density in dB a decade, from low_hz to high_hz"""
+    frequency, density = noise_density(record, sample_rate_hz, segment)
+    return fit_slope(frequency, density, low_hz, high_hz, bands_per_decade)
