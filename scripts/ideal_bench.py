@@ -14,13 +14,14 @@ BAND_HZ = spectrum.BAND_HZ
 
 
 def predicted_noise_dbfs(span_p_hz, span_n_hz, sample_rate_hz=adc.SAMPLE_RATE_HZ):
-    """In-band quantization noise of the ring pair from the review paper's equations (3) and (4)
+    """In-band quantization noise of the ring pair, in dBFS
 
-    Equation (4) gives the SNR of one quantizer whose code moves by f_span*N_ph/f_s states
-    over full scale, with one error of a state's uniform variance shaped by (1 - z^-1).
-    The differential code moves by the sum of the two spans, so f_span is that sum. Each
-    ring adds its own error of the same variance, independent of its span, so the noise is
-    3 dB above that of one quantizer.
+    The prediction is equation (4) of "Review of time-based sigma-delta modulators,
+    VCO-based and TDC-based", section 2. It gives the SNR of one quantizer whose code
+    moves by f_span*N_ph/f_s states over full scale, with one error of a state's uniform
+    variance shaped by (1 - z^-1). The differential code moves by the sum of the two
+    spans, so f_span is that sum. Each ring adds its own error of the same variance,
+    whatever its span, so the noise is 3 dB above that of one quantizer.
     """
     osr = sample_rate_hz / (2 * BAND_HZ[1])
     states = (span_p_hz + span_n_hz) * vco.STATES / sample_rate_hz
