@@ -11,8 +11,8 @@ export VERILOG_FILES = $(filter-out %/mkp_cosim.sv,$(sort $(wildcard $(PROJECT_D
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Map adders through ABC
-# The kit's full-adder cells put 0.75 ns a bit on the carry at the slow corner, too slow for
-# the output difference code within its half period.
+# The kit's full-adder cells take about 0.75 ns for each carry at the slow corner, which left
+# the output code 0.38 ns short of its half-period budget.
 export ADDER_MAP_FILE :=
 
 # Timing corners
