@@ -37,4 +37,4 @@ These figures come from `signoff sim signoff/adc.toml flow --corner tt` on the R
 | violations | 0 | routing DRC 0, antenna 0, max slew, max cap and max fanout 0 |
 | cells | 1095 | tap and fill cells not counted |
 | die | 168.2 um x 168.2 um | 41.6% of the core used |
-| CPU time | 429 s | flow_cpu_s, 4 min 37 s of wall time |
+| CPU time | 429 s | flow_cpu_s, 4 min 37 s of wall time; a second run of the same commit gave the same figures in 504 s of CPU time |
