@@ -93,6 +93,14 @@ let gain = abs(op3.gmdc)
 let vn = 1e6*onoise_total/gain
 echo "vn_uvrms = $&vn"
 
+* input-referred density for the datasheet's plot
+set gainvalue = "$&gain"
+setplot previous
+let density_nv = 1e9*onoise_spectrum/$gainvalue
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat density_nv
+
 * CPU time of this run, for the README's table (scripts/cpu_table.py)
 rusage time
 .endc
