@@ -108,4 +108,6 @@ def sine_figures(coefficients_p, coefficients_n, stage_jitter_s=0.0, rise_delay_
         "inband_noise_dbfs": result["inband_noise_dbfs"],
         "signal_dbfs": result["signal_dbfs"],
         "tone_hz": result["tone_hz"],
+        "record": record,
+        "full_scale": abs(full_scale),
     }

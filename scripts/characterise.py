@@ -15,7 +15,7 @@ TAPS = 7
 STATES = 14
 SETTLE_S = 0.15e-6
 RUN_S = 0.4e-6
-MIN_PERIODS = 2
+MIN_PERIODS = 1
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model of the converter characterised at one corner"""
 import argparse
+import math
 import os
 import sys
 
@@ -10,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import characterise  # noqa: E402
 from characterise import FULL_SCALE  # noqa: E402
-from model import adc  # noqa: E402
+from model import adc, spectrum  # noqa: E402
 from sample_check import DumpError  # noqa: E402
 
 # Tuning-curve inputs, in fractions of full scale
@@ -80,6 +81,14 @@ def main(argv=None):
     for name in ("hd2_dbc", "hd3_dbc", "inband_noise_dbfs", "sndr_db"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"model: {seconds:.1f} s of ngspice analysis")
+
+    # Save the output spectrum for the datasheet's plot
+    frequency, power = spectrum.power_spectrum(figures["record"], adc.SAMPLE_RATE_HZ / adc.DECIMATION)
+    relative = power / (figures["full_scale"] ** 2 / 2)
+    with open(os.path.join(folder, "spectrum.csv"), "w") as table:
+        table.write("frequency_hz,power_dbfs\n")
+        for hertz, value in zip(frequency, relative):
+            table.write(f"{hertz:.2f},{10 * math.log10(max(value, 1e-30)):.2f}\n")
     return 0
 
 
