@@ -1,12 +1,12 @@
-* whole-circuit tuning at -FS and +FS
-.include benches/harness.sp
+* tuning at -FS and +FS
+.include benches/core_harness.sp
 
 * Each level is its own transient from the active operating point, with the taps
 * held in alternate states so that each ring starts at once. X then starts at its
 * level instead of slewing to it at about 0.26 V/us after a step.
-.param fs=40e6 vcm=0.6 full=0.2
-.ic v(xadc.tp0)=0 v(xadc.tp1)={vdd} v(xadc.tp2)=0 v(xadc.tp3)={vdd} v(xadc.tp4)=0 v(xadc.tp5)={vdd} v(xadc.tp6)={vdd}
-.ic v(xadc.tn0)=0 v(xadc.tn1)={vdd} v(xadc.tn2)=0 v(xadc.tn3)={vdd} v(xadc.tn4)=0 v(xadc.tn5)={vdd} v(xadc.tn6)={vdd}
+.param vcm=0.6 full=0.2
+.ic v(tp0)=0 v(tp1)={vdd} v(tp2)=0 v(tp3)={vdd} v(tp4)=0 v(tp5)={vdd} v(tp6)={vdd}
+.ic v(tn0)=0 v(tn1)={vdd} v(tn2)=0 v(tn3)={vdd} v(tn4)=0 v(tn5)={vdd} v(tn6)={vdd}
 
 * power-down low throughout, inputs at -FS
 vpd pd_source 0 0
@@ -14,7 +14,7 @@ vinp inp_source 0 dc {vcm-full/2}
 vinn inn_source 0 dc {vcm+full/2}
 
 .control
-save v(vdd) v(xadc.tp0) v(xadc.tn0)
+save v(vdd) v(tp0) v(tn0)
 let vhigh = @vinn[dc]
 let vlow = @vinp[dc]
 set vhigh = "$&vhigh"
@@ -29,11 +29,11 @@ foreach level 0 1
     alter vinp dc = $vhigh
     alter vinn dc = $vlow
   end
-  tran 100p 0.6u
+  tran 100p 0.45u
   let half = vecmax(v(vdd))/2
 
   * whole periods of each ring between its first and last rise after 0.2 us
-  foreach tap xadc.tp0 xadc.tn0
+  foreach tap tp0 tn0
     let wa = 0
     let wb = 0
     let wl = 0
