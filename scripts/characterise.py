@@ -14,7 +14,7 @@ COMMON_MODE = 0.6
 TAPS = 7
 STATES = 14
 SETTLE_S = 0.15e-6
-RUN_S = 0.4e-6
+RUN_S = 0.35e-6
 MIN_PERIODS = 1
 
 SPICEINIT = """set num_threads=1
