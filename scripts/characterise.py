@@ -13,9 +13,9 @@ FULL_SCALE = 0.2
 COMMON_MODE = 0.6
 TAPS = 7
 STATES = 14
-SETTLE_S = 0.15e-6
-RUN_S = 0.35e-6
-MIN_PERIODS = 1
+SETTLE_S = 0.1e-6
+RUN_S = 0.27e-6
+MIN_KINDS = 7
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -112,13 +112,18 @@ def tap_edges(changes):
 
 
 def ring_frequency(kinds, start_ps):
-    """Mean frequency in Hz over whole periods after start_ps, from every tap and direction"""
+    """Mean frequency in Hz over whole periods after start_ps, from the taps and directions that hold one
+
+    A window of under two periods holds a whole period of only some of the 14 kinds of
+    edge, so at least MIN_KINDS of them must have one.
+    """
     frequencies = []
     for times in kinds:
         inside = [t for t in times if t >= start_ps]
-        if len(inside) < MIN_PERIODS + 1:
-            raise DumpError(f"{len(inside)} edges of one tap after {start_ps * 1e-6:.3f} us")
-        frequencies.append((len(inside) - 1) / ((inside[-1] - inside[0]) * 1e-12))
+        if len(inside) >= 2:
+            frequencies.append((len(inside) - 1) / ((inside[-1] - inside[0]) * 1e-12))
+    if len(frequencies) < MIN_KINDS:
+        raise DumpError(f"only {len(frequencies)} tap edges of 14 hold a whole period after {start_ps * 1e-6:.3f} us")
     return float(np.mean(frequencies))
 
 

@@ -49,6 +49,12 @@ def test_frequency_needs_whole_periods():
         characterise.ring_frequency(edges["p"], 1e5)
 
 
+def test_frequency_from_part_of_the_edges_in_a_short_window():
+    # 1.6 periods of a 16 MHz ring hold a whole period of most kinds of edge
+    edges = characterise.tap_edges(both_rings(16e6, 16e6, end_ps=1e5 + 1.6e12 / 16e6))
+    assert characterise.ring_frequency(edges["p"], 1e5) == pytest.approx(16e6, rel=1e-6)
+
+
 def test_missing_tap_fails():
     changes = both_rings(20e6, 18e6)
     del changes["dtn3"]
