@@ -173,6 +173,41 @@ Crossed corners
 Figures printed from failed measurements
    The ring bench filled its frequency vector with the preset values 0 to 7 when the ring did not start, and printed them as frequencies, and the headroom bench printed 1e9 mV when it could not read a device, as on an extracted netlist. Neither feeds a row, but both figures were wrong. The ring bench now prints nothing unless every window holds two whole periods, and the headroom bench prints nothing unless it read at least one device.
 
+Model, logic and flow
+---------------------
+
+These notes record the failures met while the model, the decimator and the logic's flow were built. Model figures come from the model bench on the extracted core with ``signoff sim`` unless a note says otherwise.
+
+Third-order term of the tuning curve across corners
+   The first model bench runs gave 58.9 dB of SNDR at tt, 62.6 dB at ss and 45.4 dB at ff, each limited by HD3 (-59.1, -63.1 and -45.4 dBc). Against the differential input, the ring's cubic term is +0.009, -0.006 and +0.045 of its linear term at full scale, and 60 dB needs about 0.007 at most at -3 dBFS, because the two rings cancel even orders but add odd ones. The schematic ring gives +0.002 at tt (71.1 dB), so the drawn ring's wiring adds fixed delay. The resistor that cancels the stage's fixed delay follows the resistor and capacitor corners (C*R about 24% low at ff and 28% high at ss), while the delay follows the transistors and the temperature, so the cancellation holds only near tt. Two other lengths of the resistor made it worse. At l=16 the cubic term was +0.035, +0.040 and +0.055 (47.5, 46.3 and 43.7 dB), the ring failed its DRC and the span at ss fell to 11.5 MHz. At l=28 it was -0.087, +0.100 and +0.032 (39.1, 38.6 and 48.4 dB). The row stays in ``signoff/pending``.
+
+Curvature of the drawn ring at ff
+   The schematic ring gives a cubic term of +0.002 at ff (70.4 dB) against +0.045 (45.4 dB) for the extracted ring (model bench). At the start of each falling ramp the node S is joined to VL, which carries about 72 fF of drawn wiring, so S drops at once to VL's level, and VL is then charged from the ramp capacitor through the resistor. At 47 uA, ff, S starts its ramp near 0.88 V, just above the detector's threshold, and the ramp lasts about 3.5 ns. In a scratch transient of one ring at ff (six currents, cubic against current) the extracted ring gives +0.062. Without VL's wiring it gives +0.010, without VH's wiring (66 fF) +0.025, and without VM's wiring no change. Halving the wiring of VL and VH gives +0.021 at ff but raises tt from +0.002 to +0.015, so the balance at tt also rests on the drawn wiring, and a layout fix must be re-centred at tt and ss.
+
+Detector threshold against the corners
+   A wider detector nfet lowers the trip point and lengthens the falling ramp against the fixed delay. MIN at w=1.26 met ff on the model bench with the extracted ring (+0.0077, 60.8 dB, 9.26 MHz to 24.61 MHz) but missed tt (+0.027, 49.7 dB) and ss (+0.013, 56.5 dB, span 12.53 MHz), so it was not kept. In the scratch transient at ff a keep-alive of w=4 left the curvature unchanged, a shorter detector pfet (w=1 l=0.5) gave +0.022 but 149 uA of ring current instead of 124 uA and 33.9 MHz, and every change that lowered the curvature at ff did so only as far as it lowered the frequency. Ramp switches of w=1 could not be drawn, because the layout script's output then fails LVS (VL and S0 to S6 unmatched). These are the third recorded attempt at the sndr row, after the two resistor lengths.
+
+Slow settling of the cascode gate
+   In a 2.5 us run at tt at -FS the slow ring's period settled within 0.1% only after about 0.9 us, because the cascode gate VC drifts by 15 mV from its operating point as the keep-alive's channel charge lands on it at every ramp. Fitting the six levels over windows that start between 0.1 us and 0.8 us moved the model's SNDR at tt between 58.2 dB and 59.0 dB (scratch runs of 1.3 us a level). The characterisation runs each level for 0.27 us to keep its CPU time down, so the SNDR figure may read up to about 0.8 dB high.
+
+Slow ring at ff
+   At ff, -FS, ring P runs at 11 MHz, so a window after the settling time held only two edges of some taps and the first run at ff stopped. The bench now averages the taps and directions that hold a whole period in the window and needs seven of the fourteen.
+
+Sampler delays in the model
+   The sampler bench's figures are the tap crossings, measured against CK, at which a decision flips. A tap edge is therefore seen when it crosses before CK plus its delay, so entering an even state (a rising tap) and entering an odd state (a falling tap) are shifted by different amounts. The model bench holds the figures that ``make sampler`` recorded at each corner on the schematic, because the bisection takes about 45 minutes a corner. In the model they move the in-band noise by under 0.1 dB.
+
+Floor of the ideal VCO from one run
+   One ideal-VCO run is a fixed pattern of quantization error, not the white error that equation (4) of the review paper on time-based sigma-delta modulators (section 2) assumes. Over centre frequencies from 18 MHz to 21 MHz a single run lay from -1.3 dB to +0.7 dB of the prediction, and within 0.14 MHz of 20 MHz, where a ring advances exactly 7 states a sample, from -4.6 dB to +5.2 dB with a slope of 17 dB a decade. The ideal bench therefore averages the noise power of 8 runs whose centres are spread over one state a sample. Its floor is taken on the code before decimation, because the prediction assumes an ideal band filter and the sinc2 falls 3 dB by 100 kHz. In the prediction the differential code spans the sum of the two rings' spans, and each ring adds its own error, 3 dB above one quantizer.
+
+Unknown vectors in the logic bench
+   Icarus reported an unknown on a 49-bit concatenation of the vector fields that held only known bits, so the testbench checks each read vector with a reduction XOR against 1'bx and uses ``$isunknown`` only on single outputs. A copy of the decimator with dout_valid left out of reset gave 313 unknown outputs, which shows that the count works.
+
+Bubbles that were not bubbles
+   Half of the first planted tap flips only moved the thermometer boundary and gave the word of the neighbouring state, so the bubble correction was not exercised. The logic bench now flips the next tap until the word is one that no state gives.
+
+Output code at the slow corner
+   The first flow run left the combinational code output 0.38 ns short of its 8 ns output budget at the slow corner, because the subtractor was mapped to the kit's full adders (about 0.75 ns a carry) and repair could only upsize them. With the adders mapped by ABC the whole logic with its decimator has 0.397 ns of setup slack. A hold repair margin of 0.1 ns brings the reset synchroniser's hold slack from 0.082 ns to 0.121 ns at the fast corner.
+
 Simulation time
 ---------------
 
