@@ -7,6 +7,10 @@ system) that its ngspice process spent in analyses as "Total analysis time
 not in it. This script reads every run.log under a sign-off folder and sums
 them per bench.
 A run whose log lacks the line is reported, and the script then exits 1.
+A command bench leaves command.log instead, and its ngspice runs leave their
+own logs beside it, which are summed the same way; the flow prints its own
+CPU time as flow_cpu_s. A command bench that runs neither (the logic and
+the ideal-VCO model) is listed as not counted.
 """
 import argparse
 import os
@@ -15,13 +19,27 @@ import sys
 from collections import defaultdict
 
 LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+FLOW = re.compile(r"^flow_cpu_s = ([0-9.eE+-]+)", re.M)
+NOT_COUNTED = "not counted"
+
+
+def command_seconds(folder, files):
+    """ngspice's count over a command bench's own logs, plus the flow's CPU time"""
+    seconds = []
+    for name in files:
+        if name.endswith(".log") and name != "command.log":
+            with open(os.path.join(folder, name), errors="replace") as log:
+                seconds += [float(value) for value in LINE.findall(log.read())]
+    with open(os.path.join(folder, "command.log"), errors="replace") as log:
+        seconds += [float(value) for value in FLOW.findall(log.read())]
+    return sum(seconds) if seconds else NOT_COUNTED
 
 
 def collect(root):
     """{(group, bench): [seconds or None, ...]} for every run.log under root"""
     runs = defaultdict(list)
     for folder, _dirs, files in os.walk(root):
-        if "run.log" not in files:
+        if "run.log" not in files and "command.log" not in files:
             continue
         # spec/BENCH/RUN, or faults/FAULT/run/spec/BENCH/RUN for a planted fault
         parts = os.path.relpath(folder, root).split(os.sep)
@@ -30,6 +48,9 @@ def collect(root):
         elif len(parts) == 6 and parts[0] == "faults" and parts[3] == "spec":
             group, bench = "fault " + parts[1], parts[4]
         else:
+            continue
+        if "run.log" not in files:
+            runs[(group, bench)].append(command_seconds(folder, files))
             continue
         with open(os.path.join(folder, "run.log"), errors="replace") as log:
             found = LINE.findall(log.read())
@@ -53,6 +74,11 @@ def main(argv=None):
     print("| Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |")
     print("|---|---|---|---|")
     for (group, bench), times in sorted(runs.items()):
+        if all(t == NOT_COUNTED for t in times):
+            name = bench if group == "spec" else f"{bench} ({group})"
+            print(f"| {name} | {len(times)}, no ngspice or flow run | not counted | |")
+            continue
+        times = [t for t in times if t != NOT_COUNTED]
         known = [t for t in times if t is not None]
         missing += len(times) - len(known)
         total += sum(known)

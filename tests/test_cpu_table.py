@@ -36,3 +36,26 @@ def test_run_without_count_fails(tmp_path, capsys):
 def test_missing_folder_fails(tmp_path):
     assert cpu_table.main([str(tmp_path / "nothing")]) == 1
     assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def write_command(root, parts, logs):
+    folder = os.path.join(root, *parts)
+    os.makedirs(folder)
+    for name, text in logs.items():
+        with open(os.path.join(folder, name), "w") as log:
+            log.write(text)
+
+
+def test_command_benches_sum_their_own_logs(tmp_path, capsys):
+    write_command(tmp_path, ["spec", "model", "tt"], {
+        "command.log": "sndr_db = 58\n",
+        "levels.log": "Total analysis time (seconds) = 300\n",
+        "source_noise.log": "Total analysis time (seconds) = 2\n"})
+    write_command(tmp_path, ["spec", "flow", "tt"], {"command.log": "setup_slack_ns = 0.4\nflow_cpu_s = 429\n"})
+    write_command(tmp_path, ["spec", "logic", "tt"], {"command.log": "failures = 0\n"})
+    assert cpu_table.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "| model | 1 | 302 | 302 |" in out
+    assert "| flow | 1 | 429 | 429 |" in out
+    assert "| logic | 1, no ngspice or flow run | not counted | |" in out
+    assert "| all | 3 | 731 | |" in out
