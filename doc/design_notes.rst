@@ -188,7 +188,7 @@ Detector threshold against the corners
    A wider detector nfet lowers the trip point and lengthens the falling ramp against the fixed delay. MIN at w=1.26 met ff on the model bench with the extracted ring (+0.0077, 60.8 dB, 9.26 MHz to 24.61 MHz) but missed tt (+0.027, 49.7 dB) and ss (+0.013, 56.5 dB, span 12.53 MHz), so it was not kept. In the scratch transient at ff a keep-alive of w=4 left the curvature unchanged, a shorter detector pfet (w=1 l=0.5) gave +0.022 but 149 uA of ring current instead of 124 uA and 33.9 MHz, and every change that lowered the curvature at ff did so only as far as it lowered the frequency. Ramp switches of w=1 could not be drawn, because the layout script's output then fails LVS (VL and S0 to S6 unmatched). These are the third recorded attempt at the sndr row, after the two resistor lengths.
 
 Slow settling of the cascode gate
-   In a 2.5 us run at tt at -FS the slow ring's period settled within 0.1% only after about 0.9 us, because the cascode gate VC drifts by 15 mV from its operating point as the keep-alive's channel charge lands on it at every ramp. Fitting the six levels over windows that start between 0.1 us and 0.8 us moved the model's SNDR at tt between 58.2 dB and 59.0 dB (scratch runs of 1.3 us a level). The characterisation runs each level for 0.27 us to keep its CPU time down, so the SNDR figure may read up to about 0.8 dB high.
+   In a 2.5 us run at tt at -FS the slow ring's period settled within 0.1% only after about 0.9 us, because the cascode gate VC drifts by 15 mV from its operating point as the keep-alive's channel charge lands on it at every ramp. Fitting the six levels over windows that start between 0.1 us and 0.8 us moved the model's SNDR at tt between 58.2 dB and 59.0 dB (scratch runs of 1.3 us a level). The characterisation runs each level for 0.27 us to keep its CPU time down. At ss the window matters more: the same bench gave 62.6 dB with 0.4 us a level measured from 0.15 us, and 59.0 dB with 0.27 us a level measured from 0.1 us, so the model's SNDR is known to a few dB at ss and to about 1 dB at tt.
 
 Slow ring at ff
    At ff, -FS, ring P runs at 11 MHz, so a window after the settling time held only two edges of some taps and the first run at ff stopped. The bench now averages the taps and directions that hold a whole period in the window and needs seven of the fourteen.
@@ -216,3 +216,12 @@ Solver settings against simulated time
 
 Cost of the drawn core
    With the continuous ring sources and the extracted core a whole-macro transient costs about 400 s of CPU a simulated microsecond (steps at tt, 3.7 us, 1,485 s of analysis in the first CI run of the drawn core), against about 150 s for the first cut. The tuning levels now run as two transients of 0.6 us from their own operating points instead of one 1.4 us run with a slow step, and the steps and wake-up runs were cut to 3.7 us and 2.5 us once the wake-up was met with margin. The macro's sign-off still spent 21,575 s of analysis, about 360 CPU-minutes, and the steps row alone half of it. A step bound of 1 ns instead of 100 ps gave no saving on the tuning bench (597 s against 569 s of analysis, first ring sizes, schematic), because the ring edges already hold the step short.
+
+Whole-circuit runs that start awake
+   The steps and sine benches spent 2.5 us of every run on the wake-up and the logic's 96-sample reload before the first judged sample. They now start from the active operating point with the taps held in alternate states and reset released at 20 ns, and they co-simulate a logic image built with a 4-sample reload, because the product's reload would hold the codes at zero for 2.4 us of each run. The wake-up has its own row, and the logic bench judges the full reload in Icarus. The steps run fell from 3.7 us to 1.4 us and the sine run from 7.6 us to 5.25 us, with 0 bad samples at tt, ss, ff and in the five mismatch samples, as before (signoff sim, extracted core).
+
+Block-level tuning, wake-up and pulling
+   The clocked sampler bank doubles the devices of a run, and the tuning, wake-up and pulling rows need only the rings' load. These benches now run on ``core_harness.sp``, the front end, bias and rings with one latch input device and the wire estimate on each tap. The tuning figures moved by less than 0.1% and the wake-up time by less than 1 ns. Each tuning transient was shortened from 0.6 us to 0.45 us, which moved the figures by at most 0.19%, inside the rings' period-to-period scatter. The slow ring still settles by 0.3% to 0.4% between 0.2 us and 1 us after the start, so fmin reads slightly low in both windows. The pulling ratio is measured over 5.4 us, three periods of its 1.8 us ripple, instead of 10 us, and reads 0.938 against 0.942 for the 10 us window on the same harness. The lighter tap load of the harness moved it from 0.953.
+
+Tap names in the wake-up dump
+   ``scripts/wakeup_check.py`` reads the taps as ``tp0`` and ``tn0``, and an event node in ngspice cannot share its name with an analog node. The wake-up deck therefore renames its bridged taps in its dump with ``sed`` after ``eprvcd``. If the rename fails, the check fails.
