@@ -108,7 +108,7 @@ A bubble in a sampled word (one tap read wrongly near its edge) moves that ring'
 Results
 -------
 
-Every figure below comes from the continuous-integration run named in the README's Results section, unless its row says otherwise. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low). "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 0f3aaa1 on 2026-12-20. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low). "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed at every 
 Main curves
 -----------
 
-Every plot is made by `scripts/datasheet_plots.py` from the outputs of that run.
+Every plot is made by `scripts/datasheet_plots.py` from the outputs of that run, except the layout, which `scripts/layout_png.py` draws from the GDS.
 
 .. figure:: datasheet_tuning.png
 
