@@ -111,7 +111,7 @@ The first transistor cut was reviewed from its netlists and from the figures of 
    * - The tuning curve went as the 0.8th power of the current, so HD3 would be about -55 dBc at -3 dBFS.
      - serious
      - A resistor between the ramp capacitor and the switch node cancels most of the stage's fixed delay.
-     - Ring bench c3/c1 at every corner on the extracted ring (run with the tap pfet at w=4, one step before the final w=3): 0.017 at tt, 0.089 at ss and 0.185 at ff against 0.015, listed as ``ring_linearity``. The model's sndr row will judge its effect once the model is built.
+     - Ring bench c3/c1 at every corner on the extracted ring (run with the tap pfet at w=4, one step before the final w=3): 0.017 at tt, 0.089 at ss and 0.185 at ff against 0.015, listed as ``ring_linearity``. The model's sndr row now judges it: 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff (CI run of commit 0f3aaa1), listed under ``adc:spec:sndr`` after three recorded attempts.
    * - Rs chosen at tt put fmin below 8 MHz at ff, 105 C.
      - serious
      - Rs is 13.45 kOhm, and the ring is centred on its extracted layout.
@@ -135,11 +135,11 @@ The first transistor cut was reviewed from its netlists and from the figures of 
    * - CI took about 265 CPU-minutes on 8 cores, more than a 2-core machine can run in its 120-minute limit.
      - serious
      - Tuning levels each from their own operating point, shorter steps and wake-up runs, the pulling bench without the sampler, faults on short rows.
-     - The README's CPU table from the CI run of this change, with its sum.
+     - The README's CPU table from the CI run of this change, with its sum. The run of commit 0f3aaa1, with the model, agreement and flow added and the steps and sine runs starting awake, took about 336 CPU-minutes, so ``cpu_budget`` stays listed.
    * - The sampler decides rising taps later than falling ones, and its worst clock-to-Q was 9.6 ns at tt.
      - moderate
      - The metastable dead band is measured by bisection.
-     - ``make sampler`` at tt, ss and ff (figures in the README). The asymmetry stays listed as ``sampler_timing`` until the model takes it.
+     - ``make sampler`` at tt, ss and ff (figures in the README). The model takes the asymmetry from these recorded figures, not from a run at each corner, which stays listed as ``sampler_timing``.
    * - The loops' phase margin was shown at zero input only.
      - moderate
      - The loop bench breaks each loop at -FS, 0 and +FS and prints the worst.
