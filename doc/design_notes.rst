@@ -199,6 +199,9 @@ Sampler delays in the model
 Floor of the ideal VCO from one run
    One ideal-VCO run is a fixed pattern of quantization error, not the white error that equation (4) of the review paper on time-based sigma-delta modulators (section 2) assumes. Over centre frequencies from 18 MHz to 21 MHz a single run lay from -1.3 dB to +0.7 dB of the prediction, and within 0.14 MHz of 20 MHz, where a ring advances exactly 7 states a sample, from -4.6 dB to +5.2 dB with a slope of 17 dB a decade. The ideal bench therefore averages the noise power of 8 runs whose centres are spread over one state a sample. Its floor is taken on the code before decimation, because the prediction assumes an ideal band filter and the sinc2 falls 3 dB by 100 kHz. In the prediction the differential code spans the sum of the two rings' spans, and each ring adds its own error, 3 dB above one quantizer.
 
+A model fault that agreement can see
+   The model is characterised on the same circuit as the transistors it is compared with, so a slip that only scales a ring is absorbed by its fit, and a slip in the front end or the bias that makes the transconductor run out of current before full scale stops a ring instead. With the tail bias resistor XR1 drawn at w=0.69 the tails fell to 23 uA, ring P had no edge at -200 mV, and the agreement bench stopped at tt without a figure. Every other knee that such a slip reaches is smooth, and a cubic through the six levels follows it (with the tail reference's degeneration XRD at l=12 the code's range fell from 11.7 to 0.64 states, yet agreement read 0.98% at ss and 1.63% at ff). The planted fault ``tail_reference_resistor_long`` is therefore caught at tt only: there the rings run up to 37.1 MHz, one sample advances a ring by 13.0 of its 14 states, the unequal states make some samples advance by 14 and decode as 0, and the model's mean code misses the transistors' phase advance by 51.9% (CI run of commit 0f3aaa1). The catch holds only while the rings run above about 37.0 MHz at tt. The same decoding is the logic's, so the converter's own codes would also lose turns above about 37 MHz, which ``overload_cap`` covers.
+
 Unknown vectors in the logic bench
    Icarus reported an unknown on a 49-bit concatenation of the vector fields that held only known bits, so the testbench checks each read vector with a reduction XOR against 1'bx and uses ``$isunknown`` only on single outputs. A copy of the decimator with dout_valid left out of reset gave 313 unknown outputs, which shows that the count works.
 
