@@ -40,7 +40,7 @@ Figures come from one run, `.ci/run` on a clean clone of commit 0f3aaa1 on 2026-
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
 | pulling (project row) | 0.9 to 1.1 | | 0.938 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -78.2 dBc, HD3 of -59.0 dBc and in-band noise of -78.0 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); at ff HD3 is -45.3 dBc. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff, as listed under `fault_model`). In the same run the drawn blocks' own configurations give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -78.2 dBc, HD3 of -59.0 dBc and in-band noise of -78.0 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); at ff HD3 is -45.3 dBc. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff, for the reason given in the design notes). In the same run the drawn blocks' own configurations give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
