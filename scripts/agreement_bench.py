@@ -10,9 +10,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import characterise  # noqa: E402
-from characterise import FULL_SCALE, STATES  # noqa: E402
+from characterise import FULL_SCALE, LEVELS, STATES  # noqa: E402
 from model import adc  # noqa: E402
-from model_bench import LEVELS, SAMPLER_DELAYS  # noqa: E402
 from sample_check import DumpError, read_vcd  # noqa: E402
 
 # Test inputs, in fractions of full scale, each between two characterisation levels
@@ -62,23 +61,13 @@ def model_mean_code(curve_p, curve_n, vid, jitter, rise, fall):
 def main():
     try:
         header, netlist, folder = characterise.signoff_paths()
-        process = os.environ.get("SIGNOFF_PROCESS", "")
-        if process not in SAMPLER_DELAYS:
-            raise characterise.CharacterisationError(f"no sampler delays for process {process!r}")
-        rise, fall = SAMPLER_DELAYS[process]
+        rise, fall = characterise.sampler_delays()
 
         # Characterise, then run the test inputs in the same deck
-        levels = [level * FULL_SCALE for level in LEVELS]
         tests = [test * FULL_SCALE for test in TESTS]
-        log = characterise.run_ngspice(characterise.level_deck(header, netlist, ROOT, levels + tests),
-                                       "levels", folder, ROOT)
-        frequencies = characterise.level_frequencies(folder, len(levels))
-        curve_p, _ = characterise.fit_cubic(levels, [pair[0] for pair in frequencies])
-        curve_n, _ = characterise.fit_cubic(levels, [pair[1] for pair in frequencies])
-        log += characterise.run_ngspice(characterise.noise_deck(header, netlist, ROOT), "source_noise", folder, ROOT)
-        currents = characterise.read_figure(log, "source_currents_ua", 2)
-        densities = [characterise.read_figure(log, name)[0] for name in ("nsource_density_ua", "psource_density_ua")]
-        jitter = characterise.stage_jitter(currents, densities, (curve_p[0] + curve_n[0]) / 2)
+        corner = characterise.characterise_corner(folder, header, netlist, ROOT, "agreement", tests)
+        frequencies = corner["frequencies"]
+        curve_p, curve_n, jitter = corner["curve_p"], corner["curve_n"], corner["jitter"]
 
         # Full-scale range of the code, from the characterised ends
         span = STATES * SAMPLE_PERIOD_PS * 1e-12 * (
@@ -87,7 +76,7 @@ def main():
             raise characterise.CharacterisationError(f"the code's full-scale range is {span:.3f} states")
 
         errors = []
-        for index, vid in enumerate(tests, start=len(levels)):
+        for index, vid in enumerate(tests, start=len(LEVELS)):
             changes, end = read_vcd(os.path.join(folder, f"level{index}.vcd"))
             transistors, samples = mean_code(changes, characterise.SETTLE_S * 1e12, end)
             model = model_mean_code(curve_p, curve_n, vid, jitter, rise, fall)
@@ -103,7 +92,7 @@ def main():
     print(f"code_span_states = {span:.4f}")
     print(f"signed_error_pct = {worst:.4f}")
     print(f"error_pct = {abs(worst):.4f}")
-    print(f"agreement: {characterise.analysis_seconds(log):.1f} s of ngspice analysis")
+    print(f"agreement: {corner['seconds']:.1f} s of ngspice analysis")
     return 0
 
 

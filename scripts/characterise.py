@@ -17,6 +17,17 @@ SETTLE_S = 0.1e-6
 RUN_S = 0.27e-6
 MIN_KINDS = 7
 
+# Tuning-curve inputs, in fractions of full scale
+LEVELS = (-1.0, -0.6, -0.2, 0.2, 0.6, 1.0)
+
+# Tap crossing against CK at which a latch's decision flips, rising and falling taps, in s
+# (make sampler, schematic, bisection at tt, ss and ff)
+SAMPLER_DELAYS = {
+    "tt": (165e-12, 51e-12),
+    "ss": (251e-12, 94e-12),
+    "ff": (132e-12, 37e-12),
+}
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -228,3 +239,43 @@ def stage_jitter(currents_ua, densities_ua, frequency_hz):
             raise CharacterisationError(f"source current {current} uA or density {density} uA/rtHz is not physical")
         variances.append(density**2 * stage_delay / 2 / current**2)
     return math.sqrt(sum(variances) / len(variances))
+
+
+def sampler_delays():
+    """Rising and falling decision delays of the sampler at signoff's process corner"""
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in SAMPLER_DELAYS:
+        raise CharacterisationError(f"no sampler delays for process {process!r}")
+    return SAMPLER_DELAYS[process]
+
+
+def characterise_corner(folder, header, netlist, root, tag, extra_inputs=()):
+    """Both rings' cubic tuning curves at LEVELS, their worst residual and the stage jitter
+
+    Extra inputs run in the same deck after the levels, as level files numbered on from them.
+    """
+    inputs = [level * FULL_SCALE for level in LEVELS]
+    log = run_ngspice(level_deck(header, netlist, root, inputs + list(extra_inputs)), "levels", folder, root)
+    seconds = analysis_seconds(log)
+    frequencies = level_frequencies(folder, len(inputs))
+    for vid, (ring_p, ring_n) in zip(inputs, frequencies):
+        print(f"{tag}: {vid * 1e3:+7.1f} mV  ring P {ring_p / 1e6:8.4f} MHz  ring N {ring_n / 1e6:8.4f} MHz")
+    curve_p, residual_p = fit_cubic(inputs, [pair[0] for pair in frequencies])
+    curve_n, residual_n = fit_cubic(inputs, [pair[1] for pair in frequencies])
+
+    # Stage jitter at the centre frequency, an estimate from .noise
+    log = run_ngspice(noise_deck(header, netlist, root), "source_noise", folder, root)
+    seconds += analysis_seconds(log)
+    currents = read_figure(log, "source_currents_ua", 2)
+    densities = [read_figure(log, name)[0] for name in ("nsource_density_ua", "psource_density_ua")]
+    jitter = stage_jitter(currents, densities, (curve_p[0] + curve_n[0]) / 2)
+    print(f"{tag}: ring sources {currents[0]:.2f} and {currents[1]:.2f} uA, thermal noise "
+          f"{densities[0] * 1e6:.3f} and {densities[1] * 1e6:.3f} pA/rtHz")
+    return {
+        "frequencies": frequencies,
+        "curve_p": curve_p,
+        "curve_n": curve_n,
+        "residual": max(residual_p, residual_n),
+        "jitter": jitter,
+        "seconds": seconds,
+    }
