@@ -16,9 +16,7 @@ vinn inn_source 0 {vcm-vid/2}
 save v(pbp) v(pbn) v(nbp) v(nbn) v(xp) v(xn)
 tran 100p 2u
 
-* Rename the tap events from dtp0 to tp0, the names that wakeup_check reads.
 eprvcd dtp0 dtp1 dtp2 dtp3 dtp4 dtp5 dtp6 dtn0 dtn1 dtn2 dtn3 dtn4 dtn5 dtn6 > wakeup.vcd
-shell sed -i /^.var/s/dt/t/ wakeup.vcd
 
 * Bias lines and X on one time scale, under their own node names
 linearize pbp pbn nbp nbn xp xn

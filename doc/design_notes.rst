@@ -227,4 +227,4 @@ Block-level tuning, wake-up and pulling
    The clocked sampler bank doubles the devices of a run, and the tuning, wake-up and pulling rows need only the rings' load. These benches now run on ``core_harness.sp``, the front end, bias and rings with one latch input device and the wire estimate on each tap. The tuning figures moved by less than 0.1% and the wake-up time by less than 1 ns. Each tuning transient was shortened from 0.6 us to 0.45 us, which moved the figures by at most 0.19%, inside the rings' period-to-period scatter. The slow ring still settles by 0.3% to 0.4% between 0.2 us and 1 us after the start, so fmin reads slightly low in both windows. The pulling ratio is measured over 5.4 us, three periods of its 1.8 us ripple, instead of 10 us, and reads 0.938 against 0.942 for the 10 us window on the same harness. The lighter tap load of the harness moved it from 0.953.
 
 Tap names in the wake-up dump
-   ``scripts/wakeup_check.py`` reads the taps as ``tp0`` and ``tn0``, and an event node in ngspice cannot share its name with an analog node. The wake-up deck therefore renames its bridged taps in its dump with ``sed`` after ``eprvcd``. If the rename fails, the check fails.
+   ``scripts/wakeup_check.py`` read the taps only as ``tp0`` and ``tn0``, and an event node in ngspice cannot share its name with an analog node, so the first block-level wake-up deck renamed its bridged taps in the dump with ``sed``. The script now takes the tap names with ``--taps``, as the pulling check does, and the deck passes ``dtp0`` and ``dtn0``.

@@ -70,6 +70,8 @@ def main(argv=None):
     parser.add_argument("--table", default="wakeup.dat")
     parser.add_argument("--release-us", type=float, required=True)
     parser.add_argument("--to-us", type=float, required=True)
+    parser.add_argument("--taps", nargs=2, default=["tp0", "tn0"], metavar=("P", "N"),
+                        help="names in the dump of a tap of ring P and of ring N")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     dump = args.dump if os.path.isabs(args.dump) else os.path.join(folder, args.dump)
@@ -84,8 +86,7 @@ def main(argv=None):
         if columns["time"][-1] < args.to_us * 1e-6 - 0.1e-6:
             raise DumpError(f"table ends at {columns['time'][-1] * 1e6:.3f} us")
         figures = {}
-        for ring in ("p", "n"):
-            name = f"t{ring}0"
+        for ring, name in zip(("p", "n"), args.taps):
             if name not in changes:
                 raise DumpError(f"tap {name} is missing from the dump")
             edges = [t * 1e-12 for t in rising_edges(changes[name])]

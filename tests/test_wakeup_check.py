@@ -111,3 +111,16 @@ def test_missing_truncated_and_incomplete_inputs_fail(tmp_path, capsys, monkeypa
     write_case(tmp_path, 0.1e-6, 0.1e-6)
     (tmp_path / "wakeup.dat").write_text("time v(xadc.xp)\n1e-9 abc\n")
     assert wakeup_check.main(["--release-us", "0.5", "--to-us", "3.5"]) != 0
+
+
+def test_taps_are_read_under_the_names_given(tmp_path, capsys, monkeypatch):
+    write_case(tmp_path, 0.2e-6, 0.1e-6)
+    dump = tmp_path / "wakeup.vcd"
+    dump.write_text(dump.read_text().replace(" tp0 ", " dtp0 ").replace(" tn0 ", " dtn0 "))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wakeup_check.main(["--release-us", "0.5", "--to-us", "3.5"]) != 0
+    code = wakeup_check.main(["--release-us", "0.5", "--to-us", "3.5", "--taps", "dtp0", "dtn0"])
+    assert code == 0
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                                        if " = " in line)}
+    assert abs(figures["ring_n_mhz"] - 15) < 0.1
