@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+from characterise import SAMPLER_DELAYS  # noqa: E402
 from model import logic, vco  # noqa: E402
 
 RTL = ["rtl/mkp_phase.sv", "rtl/mkp_sinc2.sv", "rtl/mkp_digital.sv"]
@@ -23,8 +25,7 @@ DEVIATION_HZ = 7.6e6
 SINE_HZ = 21e3
 
 # Sampler decisions at tt
-RISE_DELAY = 165e-12
-FALL_DELAY = 51e-12
+RISE_DELAY, FALL_DELAY = SAMPLER_DELAYS["tt"]
 
 RESET_LOW = [(0, 4), (3300, 3302)]
 PD_HIGH = [(1500, 1540), (2400, 2401), (4500, 4510)]
