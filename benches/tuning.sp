@@ -41,7 +41,8 @@ foreach level 0 1
     meas tran wb when v($tap)=half rise=2 from=0.2u
     meas tran wl when v($tap)=half rise=LAST from=0.2u
     let f = 0
-    if wa < 0.2u or wb <= wa or wl < wb
+    * a failed measure leaves 0; a rise at the window's start may read a few fs early
+    if wa < 0.1u or wb <= wa or wl < wb
       set ok = 0
     else
       let f = floor((wl - wa)/(wb - wa) + 0.5)/(wl - wa)/1e6
