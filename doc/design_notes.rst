@@ -173,6 +173,17 @@ Crossed corners
 Figures printed from failed measurements
    The ring bench filled its frequency vector with the preset values 0 to 7 when the ring did not start, and printed them as frequencies, and the headroom bench printed 1e9 mV when it could not read a device, as on an extracted netlist. Neither feeds a row, but both figures were wrong. The ring bench now prints nothing unless every window holds two whole periods, and the headroom bench prints nothing unless it read at least one device.
 
+Span at 105 C and the keep-alive
+   The locked tuning rows run each corner at its own temperature only, and the first runs at both temperature ends gave a span of 11.39 MHz at tt, 1.62 V, 105 C (13.73 to 25.12 MHz) and 9.03 MHz at ss, 1.62 V, 105 C, against 12 MHz (tuning bench, extracted core). The front end gives the ring the same current window hot, but the top of the ring's range falls. The keep-alive MKA (w=16) sets VL while no falling ramp runs and sits in weak inversion, so its Vgs falls with temperature, while VC comes from the strongly inverted diode MCR and hardly moves. At 45 uA VL idled 0.39 V at -40 C and 0.49 V at 105 C (tt, scratch operating point of the sources alone), each falling ramp starts near that level once S joins VL, and at 1.62 V the ramp runs out of room under the detector's threshold. No single size of MCR gives VC a falling temperature coefficient at the same level (scratch grid over w and l), and MCR at l=4 would leave VM at 0.10 V at ss, -40 C. A narrower keep-alive lowers VL by more hot than cold, and the ramp capacitors were widened to hold fmax at tt, 1.98 V, -40 C (35.36 MHz before). Each attempt was run with the tuning bench and, where its tuning held, the model bench (``signoff sim``, extracted core):
+
+   - MKA w=8: span 12.65 MHz at tt, 1.62 V, 105 C, but fmax 36.02 MHz at tt, 1.98 V, -40 C.
+   - MKA w=4: span 14.10 MHz, fmax 36.31 MHz.
+   - MKA w=4, ramp capacitors w=4.6: every crossing met but ss, 1.62 V, 105 C (11.73 MHz), but mkp_ring's high_end reached 33.0 MHz at tt and the model's SNDR fell to 48.6 dB at tt, 40.6 dB at ss and 44.5 dB at ff (cubic term -0.030 at tt). Left out.
+   - MKA w=8, ramp capacitors w=4.5: span 12.63 MHz, fmax 35.54 MHz, SNDR 57.2 dB at tt, 52.2 dB at ss and 43.8 dB at ff.
+   - MKA w=6, ramp capacitors w=4.5, kept: span 12.94 MHz at tt, 1.62 V, 105 C, fmax 35.66 MHz at tt, 1.98 V, -40 C, SNDR 59.8 dB at tt, 50.4 dB at ss and 45.1 dB at ff (cubic term +0.008, +0.025 and +0.046). mkp_ring's span at ss from 15 uA to 45 uA rose from 12.5 MHz to 13.9 MHz, over its 13.2 MHz.
+
+   The ring's curve at ss is strongly compressive at the top, and the two rings cancel its even part, so the odd residue that sets the SNDR at ss changes sign between these sizes. At ss, 1.62 V, 105 C the span is 10.86 MHz, still under 12 MHz, and stands in ``signoff/pending``.
+
 Model, logic and flow
 ---------------------
 

@@ -16,7 +16,7 @@ The macro is not signed off. The front end's noise is over its limit at 105 C an
 
 ## Results
 
-Figures come from one run, `.ci/run` on a clean clone of commit 0f3aaa1 on 2026-12-20, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. Corners are those of the specification: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
+Figures come from one run, `.ci/run` on a clean clone of commit 0f3aaa1 on 2026-12-20, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ After pd falls and after rst_n rises, the phase memory is reloaded for 96 sample
 
 ## Verification
 
-The sign-off configuration `signoff/adc.toml` is of kind models and includes the locked limits `signoff/adc.limits.toml`. It runs the benches at tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows at both supply ends of each corner. mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only) in every bench.
+The sign-off configuration `signoff/adc.toml` is of kind models and includes the locked limits `signoff/adc.limits.toml`. It runs the benches at tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows at both supply ends of each corner, at the corner's own temperature and at -40 C and 105 C. mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only) in every bench.
 
 | Bench | What runs | Prints |
 |---|---|---|
