@@ -289,6 +289,6 @@ The following figures are not met, and each stands in ``signoff/pending`` with i
 - The front end's input-referred noise is 16.98 uV to 25.15 uV over the corners and both temperature ends, against 20 uV. The ring's 1:4 PMOS leg and the mirror device MF dominate, and a 1:1 leg would cost about 45 uA that the active-current limit cannot give.
 - The model's SNDR is 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff, against 60 dB at the worst corner, and is limited by the third harmonic. The drawn ring's tuning curve bends at the high end because each stage's node shares charge with the wiring of the shared rails VL and VH at the start of a falling ramp. The schematic ring gives about 71 dB at tt and 70 dB at ff.
 - The bias block, the sampler, the clock driver and the macro's top level are not drawn, so the wire loads between blocks are estimates.
-- No bound on the ring current is built. Beyond about 37 MHz a ring advances by 14 states in some samples and the codes lose a turn. The extracted ring stays under 37 MHz up to about twice full scale at the corners tt, ss and ff, but reaches 41.5 MHz at ff, -40 C, 1.98 V.
+- No bound on the ring current is built. Beyond about 37 MHz a ring advances by 14 states in some samples and the codes lose a turn. At 60 uA, about twice full scale, the extracted ring runs at 37.6 MHz at tt, and at about 30.6 MHz at ss and 34.6 MHz at ff (ring bench), and an earlier ring reached 41.5 MHz at ff, -40 C, 1.98 V.
 - At ss, 1.62 V, 105 C, inside the specified range, the ring saturates above about 40 uA and the span over full scale is 10.86 MHz against 12 MHz (tuning bench, extracted core).
 - The model takes the sampler's rising and falling decision delays from the sampler bench on the schematic, not from a run at each corner.

@@ -54,9 +54,9 @@ Figures from runs outside the sign-off, each with `signoff sim` on the extracted
 
 | Run | Figure |
 |---|---|
-| ring bench, tt / ss / ff, on the extracted ring with its tap pfet at w=4 (one step before the final w=3) | 35.7 / 28.9 / 33.8 MHz at 60 uA, about twice full scale; first period after power-down 12.5% / 9.4% / 11.0% short, the tenth within 0.4% |
+| ring bench, tt / ss / ff, on the extracted ring | 37.6 / about 30.6 / 34.6 MHz at 60 uA, about twice full scale (at ss from one period, because the last window holds no two, so the bench prints no figure there); first period after power-down 13.5% short at tt and 11.3% at ff |
 | `make sampler` (schematic) | a rising tap flips 165 / 251 / 132 ps after CK and a falling one 51 / 94 / 37 ps after, at tt / ss / ff; the metastable dead band is under 0.1 ps at every corner, and the slowest decision near it settles in 12.3 ns (ff), inside the 12.5 ns to the capture edge |
-| `make crossed`, loop, noise and ring benches | phase margin 68 to 71 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C the ring gives only 10.4 MHz from 15.5 uA to 44.5 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA (both listed) |
+| `make crossed`, loop, noise and ring benches, with the keep-alive at w=16 | phase margin 68 to 71 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C the ring gives only 10.4 MHz from 15.5 uA to 44.5 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA (both listed) |
 | wakeup_short at ss (short sleep) | settle_us 1.01 us |
 | headroom bench (`make parts`, schematic, since it reads devices by name) | 218 mV at tt (MB), 65 mV at ss (MT), 90 mV at ff (MP), the least over -FS, 0 and +FS |
 | model bench with the schematic ring at tt and ff | SNDR 71.1 dB and 70.4 dB (cubic term +0.002), against 58.8 dB and 45.3 dB on the extracted ring |
