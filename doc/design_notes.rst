@@ -222,6 +222,9 @@ Bubbles that were not bubbles
 Output code at the slow corner
    The first flow run left the combinational code output 0.38 ns short of its 8 ns output budget at the slow corner, because the subtractor was mapped to the kit's full adders (about 0.75 ns a carry) and repair could only upsize them. With the adders mapped by ABC the whole logic with its decimator has 0.397 ns of setup slack. A hold repair margin of 0.1 ns brings the reset synchroniser's hold slack from 0.082 ns to 0.121 ns at the fast corner.
 
+Tap names in the wake-up plot
+   After the wake-up deck moved to the core harness, its dump names the bridged taps ``dtp0`` and ``dtn0``, but ``scripts/datasheet_plots.py`` still looked for ``tp0`` and ``tn0``, found no edges and drew no wake-up plot. The plot now reads the names that the deck writes.
+
 Simulation time
 ---------------
 

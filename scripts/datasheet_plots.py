@@ -116,12 +116,13 @@ def plot_wakeup(signoff, out):
     upper.set_ylabel("V")
     upper.legend(fontsize=6, ncol=3)
     upper.grid(True, alpha=0.3)
-    for ring in ("tp0", "tn0"):
-        rises = [t for t, value in changes.get(ring, [])[1:] if value == 1]
+    # the wake-up deck dumps its bridged taps as dtp0 and dtn0
+    for ring, tap in (("P", "dtp0"), ("N", "dtn0")):
+        rises = [t for t, value in changes.get(tap, [])[1:] if value == 1]
         if len(rises) < 3:
-            raise PlotError(f"{folder}: ring tap {ring} has {len(rises)} rising edges")
+            raise PlotError(f"{folder}: ring tap {tap} has {len(rises)} rising edges")
         lower.plot([t * 1e-6 for t in rises[1:]], [(b - a) * 1e-3 for a, b in zip(rises, rises[1:])],
-                   ".-", label=f"ring {ring[1].upper()}", linewidth=0.8)
+                   ".-", label=f"ring {ring}", linewidth=0.8)
     lower.set_xlabel("time (us)")
     lower.set_ylabel("period (ns)")
     lower.legend(fontsize=6)

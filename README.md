@@ -12,35 +12,36 @@ meerkat-phase is an open-loop VCO delta-sigma ADC hard macro for SKY130. It digi
 
 Each ring's nfet source is an exact copy of the mirror device MF that conducts all the time into a cascode, and its pfet ramp source takes its gate from a 1:4 copy. A resistor between each stage's ramp capacitor and its switch node cancels most of the stage's fixed delay. The transconductor (mkp_gm), the mirrors (mkp_mirror) and the ring (mkp_ring, placed twice in mkp_vco) are drawn by one gdstk script, pass Magic and KLayout DRC and netgen LVS, and every row of the specification simulates their extracted netlists. The bias block, the sampler and the clock driver are still schematics.
 
-The macro is not signed off. The front end's noise is over its limit at 105 C and at ss, -40 C after four recorded attempts, and the model's SNDR is under 60 dB at every corner, most at ff, after three recorded attempts on the ring's linearity. These items, and every other figure not yet met, stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN.
+The macro is not signed off. The front end's noise is over its limit at 105 C and at ss, -40 C after four recorded attempts, and the model's SNDR is under 60 dB at every corner, most at ff, after three recorded attempts on the ring's linearity. The ring's span is under 12 MHz at ss, 1.62 V, 105 C. These items, and every other figure not yet met, stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN.
 
 ## Results
 
-Figures come from one run, `.ci/run` on a clean clone of commit 0f3aaa1 on 2026-12-20, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
+Figures come from one run, `.ci/run` on a clean clone of commit b34d263 on 2026-12-21, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.11 uV (105 C) | 25.15 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
-| fmin | at least 8 MHz | 10.97 MHz (ff, 1.98 V) | 13.42 MHz (1.62 V), 12.53 MHz (1.98 V) | 13.79 MHz (ss, 1.98 V) | met | extracted core |
-| fmax | at most 36 MHz | 25.49 MHz (ff, 1.62 V) | 27.19 MHz (1.62 V), 31.47 MHz (1.98 V) | 33.42 MHz (ss, 1.98 V) | met | extracted core |
-| span | at least 12 MHz | 12.37 MHz (ss, 1.62 V) | 13.76 MHz (1.62 V), 18.93 MHz (1.98 V) | 19.62 MHz (ss, 1.98 V) | met | extracted core |
-| wakeup | at most 2 us | 1.09 us (ff) | 1.16 us | 1.16 us (tt) | met | extracted core |
+| noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.12 uV (105 C) | 25.16 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
+| fmin, fmin_temp_ends | at least 8 MHz | 9.94 MHz (ff, -40 C, 1.98 V) | 13.35 MHz (1.62 V), 12.35 MHz (1.98 V) | 14.76 MHz (ss, 105 C, 1.62 V) | met | extracted core |
+| fmax, fmax_temp_ends | at most 36 MHz | 25.63 MHz (ss, 105 C, 1.62 V) | 28.55 MHz (1.62 V), 32.80 MHz (1.98 V) | 35.66 MHz (tt, -40 C, 1.98 V) | met | extracted core |
+| span, span_temp_ends, span_ss_hot_high_supply | at least 12 MHz | 12.94 MHz (tt, 105 C, 1.62 V) | 15.20 MHz (1.62 V), 20.44 MHz (1.98 V) | 23.86 MHz (ff, -40 C, 1.98 V) | met | extracted core |
+| span_ss_hot_low_supply | at least 12 MHz | 10.86 MHz (ss, 105 C, 1.62 V) | | | missed, pending | extracted core |
+| wakeup | at most 2 us | 1.04 us (ff) | 1.15 us | 1.15 us (tt) | met | extracted core |
 | sleep | at most 1 uA | 0.008 uA (ss, 105 C) | 0.031 uA (105 C) | 0.151 uA (ff, 105 C) | met | extracted core |
-| active | at most 320 uA | | 302.8 uA | | met | extracted core |
+| active | at most 320 uA | | 304.2 uA | | met | extracted core |
 | stability | at least 60 deg | 67.4 deg (ss) | 70.3 deg | 71.5 deg (ff) | met | extracted core |
 | function_typical | at most 0 | | 0 of 196 samples | | met | extracted core and logic |
 | function, function_mismatch | at most 0 | 0 | 0, and 0 in each of 5 samples | 0 | met | extracted core and logic |
-| sndr | at least 60 dB | 45.28 dB (ff) | 58.81 dB | 58.97 dB (ss) | missed, pending | model |
-| sndr_mismatch | at least 60 dB | 58.16 dB | 5 samples at tt | 66.97 dB | missed in three of five, pending | model |
-| agreement | at most 2% | 0.11% (ss) | 0.21% | 0.21% (tt) | met | model and extracted core |
+| sndr | at least 60 dB | 45.08 dB (ff) | 59.82 dB | 59.82 dB (tt) | missed, pending | model |
+| sndr_mismatch | at least 60 dB | 53.19 dB | 5 samples at tt | 60.35 dB | missed in four of five, pending | model |
+| agreement | at most 2% | 0.24% (tt) | 0.24% | 0.44% (ff) | met | model and extracted core |
 | ideal_slope | 19 to 21 dB a decade | | 19.79 dB | | met | model |
 | ideal_floor | at most 1 dB | | 0.036 dB | | met | model |
 | logic_bench, logic_reset | at most 0 | | 0 failures in 6000 cycles, 0 unknown outputs | | met | RTL in Icarus |
 | setup_slack, hold_slack | at least 0 ns | | 0.397 ns (slow corner), 0.121 ns (fast corner) | | met | routed logic, sky130hd |
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
-| pulling (project row) | 0.9 to 1.1 | | 0.938 | | met | extracted core |
+| pulling (project row) | 0.9 to 1.1 | | 0.954 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -78.2 dBc, HD3 of -59.0 dBc and in-band noise of -78.0 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); at ff HD3 is -45.3 dBc. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff, for the reason given in the design notes). In the same run the drawn blocks' own configurations give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff, for the reason given in the design notes). In the same run the drawn blocks' own configurations give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -59,7 +60,7 @@ Figures from runs outside the sign-off, each with `signoff sim` on the extracted
 | `make crossed`, loop, noise and ring benches, with the keep-alive at w=16 | phase margin 68 to 71 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C the ring gives only 10.4 MHz from 15.5 uA to 44.5 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA (both listed) |
 | wakeup_short at ss (short sleep) | settle_us 1.01 us |
 | headroom bench (`make parts`, schematic, since it reads devices by name) | 218 mV at tt (MB), 65 mV at ss (MT), 90 mV at ff (MP), the least over -FS, 0 and +FS |
-| model bench with the schematic ring at tt and ff | SNDR 71.1 dB and 70.4 dB (cubic term +0.002), against 58.8 dB and 45.3 dB on the extracted ring |
+| model bench with the schematic ring at tt and ff, keep-alive at w=16 | SNDR 71.1 dB and 70.4 dB (cubic term +0.002), against 58.8 dB and 45.3 dB on the extracted ring with the same keep-alive |
 
 ## Getting started
 
