@@ -41,7 +41,7 @@ Figures come from one run, `.ci/run` on a clean clone of commit b34d263 on 2026-
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
 | pulling (project row) | 0.9 to 1.1 | | 0.954 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff, for the reason given in the design notes). In the same run the drawn blocks' own configurations give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. Three of the four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror and `logic_comb_every_cycle` by the logic bench. `tail_reference_resistor_long` is not caught. With the keep-alive at w=6 it drives both rings to about 40 MHz at tt, where the model refuses to decode a sample that advances a ring by 14 states or more, so the agreement bench exits without a figure, which is no catch, and at ss and ff agreement reads 0.92% and passes. It stands in `signoff/pending`. In the same run the drawn blocks' own configurations give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -159,27 +159,27 @@ A sample is bad when either ring's code differs by two states or more from that 
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The sign-off of the macro took 72 min 14 s of wall time and 321 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts, and the whole of `.ci/run` took about 78 min and 336 min.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The sign-off of the macro took 94 min 27 s of wall time and 398 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts. It ended with SIGNOFF FAIL, because the planted fault `tail_reference_resistor_long` was not caught, so `.ci/run` stopped there. The block configurations and `make test` then ran on the same clone at commit c0ade67, whose only changes from b34d263 are documents and the pending list, and their figures are below.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| steps | 8 (three corners, five mismatch samples at tt) | 5103 | 660 |
-| model | 8 (three corners, five mismatch samples at tt) | 3119 | 424 |
-| sine | 1 | 2223 | 2223 |
-| agreement | 3 | 1939 | 687 |
-| agreement with the planted fault `tail_reference_resistor_long` | 3 | 1941 | 719 |
-| tuning | 6 (three corners, two supplies) | 1824 | 347 |
-| pulling | 1 | 1290 | 1290 |
-| wakeup | 3 | 1122 | 407 |
-| flow | 1 | 509 | 509 |
-| active | 1 | 333 | 333 |
-| sleep | 3 | 211 | 73 |
-| sleep with the planted fault `reference_switch_left_out` | 3 | 123 | 42 |
-| noise, loop | 9 | 11 | 2 |
+| steps | 8 (three corners, five mismatch samples at tt) | 5507 | 710 |
+| tuning | 18 (three corners, two supplies, at the corner's own temperature and at -40 C and 105 C) | 4911 | 428 |
+| model | 8 (three corners, five mismatch samples at tt) | 3499 | 469 |
+| sine | 1 | 2507 | 2507 |
+| agreement | 3 | 2278 | 797 |
+| agreement with the planted fault `tail_reference_resistor_long` | 3 | 2308 | 856 |
+| pulling | 1 | 1577 | 1577 |
+| wakeup | 3 | 1470 | 527 |
+| flow | 1 | 603 | 603 |
+| active | 1 | 390 | 390 |
+| sleep | 3 | 271 | 94 |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 170 | 57 |
+| noise, loop | 9 | 20 | 5 |
 | logic, ideal, logic with its planted fault | 3 | not counted | |
-| all, macro | 53 | 19748 | |
+| all, macro | 65 | 25511 | |
 | ring_block (mkp_ring) | 3 | 423 | |
 | vco_pair (mkp_vco) | 3 | 288 | |
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
 
-The whole of CI is more than twice its budget of 150 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
+The macro's sign-off alone is about 2.6 times the whole of CI's budget of 150 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
