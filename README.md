@@ -47,9 +47,9 @@ The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywher
 |---|---|---|---|---|
 | mkp_gm | degeneration | 11.5 to 16.5 kOhm | 12.09 kOhm (ff) to 14.77 kOhm (ss) | met |
 | mkp_mirror | match, match_mismatch | at most 1% | 0.0001% as drawn (worst, ff); 0.57% three sigma over 20 mismatch samples at tt | met |
-| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | 30 uA: 20.58 MHz (ff) to 23.14 MHz (tt); 15 uA: 11.54 MHz (ff) at the lowest; 45 uA: 30.42 MHz (tt) at the highest | met |
-| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | 12.54 MHz (ss) to 16.69 MHz | missed at ss, pending |
-| mkp_vco | pair_offset | at most 0.5% | 0.0005% at the worst (ss) | met |
+| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | 30 uA: 20.48 MHz (ff) to 23.45 MHz (ss); 15 uA: 11.39 MHz (ff) at the lowest; 45 uA: 31.87 MHz (tt) at the highest | met |
+| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | 13.95 MHz (ss) to 18.32 MHz (tt) | met |
+| mkp_vco | pair_offset | at most 0.5% | 0.00003% at the worst (ss) | met |
 
 Figures from runs outside the sign-off, each with `signoff sim` on the extracted core unless stated:
 
@@ -178,8 +178,8 @@ Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspic
 | noise, loop | 9 | 20 | 5 |
 | logic, ideal, logic with its planted fault | 3 | not counted | |
 | all, macro | 65 | 25511 | |
-| ring_block (mkp_ring) | 3 | 423 | |
-| vco_pair (mkp_vco) | 3 | 288 | |
+| ring_block (mkp_ring) | 3 | 617 | |
+| vco_pair (mkp_vco) | 3 | 448 | |
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
 
 The macro's sign-off alone is about 2.6 times the whole of CI's budget of 150 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
