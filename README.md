@@ -41,7 +41,7 @@ Figures come from one run, `.ci/run` on a clean clone of commit b34d263 on 2026-
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
 | pulling (project row) | 0.9 to 1.1 | | 0.954 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. Three of the four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror and `logic_comb_every_cycle` by the logic bench. `tail_reference_resistor_long` is not caught. With the keep-alive at w=6 it drives both rings to about 40 MHz at tt, where the model refuses to decode a sample that advances a ring by 14 states or more, so the agreement bench exits without a figure, which is no catch, and at ss and ff agreement reads 0.92% and passes. It stands in `signoff/pending`. In the same run the drawn blocks' own configurations give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. Three of the four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror and `logic_comb_every_cycle` by the logic bench. `tail_reference_resistor_long` is not caught. With the keep-alive at w=6 it drives both rings to about 40 MHz at tt, where the model refuses to decode a sample that advances a ring by 14 states or more, so the agreement bench exits without a figure, which is no catch, and at ss and ff agreement reads 0.92% and passes. It stands in `signoff/pending`. The drawn blocks' own configurations, run afterwards on the same clone at commit c0ade67 (documents and the pending list changed only), give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
