@@ -21,9 +21,9 @@ Figures come from one run, `.ci/run` on a clean clone of commit b34d263 on 2026-
 | Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
 | noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.12 uV (105 C) | 25.16 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
-| fmin, fmin_temp_ends | at least 8 MHz | 9.94 MHz (ff, -40 C, 1.98 V) | 13.35 MHz (1.62 V), 12.35 MHz (1.98 V) | 14.76 MHz (ss, 105 C, 1.62 V) | met | extracted core |
-| fmax, fmax_temp_ends | at most 36 MHz | 25.63 MHz (ss, 105 C, 1.62 V) | 28.55 MHz (1.62 V), 32.80 MHz (1.98 V) | 35.66 MHz (tt, -40 C, 1.98 V) | met | extracted core |
-| span, span_temp_ends, span_ss_hot_high_supply | at least 12 MHz | 12.94 MHz (tt, 105 C, 1.62 V) | 15.20 MHz (1.62 V), 20.44 MHz (1.98 V) | 23.86 MHz (ff, -40 C, 1.98 V) | met | extracted core |
+| fmin, fmin_tt_temp_ends, fmin_ss_hot, fmin_ff_cold | at least 8 MHz | 9.94 MHz (ff, -40 C, 1.98 V) | 13.35 MHz (1.62 V), 12.35 MHz (1.98 V) | 14.76 MHz (ss, 105 C, 1.62 V) | met | extracted core |
+| fmax, fmax_tt_temp_ends, fmax_ss_hot, fmax_ff_cold | at most 36 MHz | 25.63 MHz (ss, 105 C, 1.62 V) | 28.55 MHz (1.62 V), 32.80 MHz (1.98 V) | 35.66 MHz (tt, -40 C, 1.98 V) | met | extracted core |
+| span, span_tt_temp_ends, span_ff_cold, span_ss_hot_high_supply | at least 12 MHz | 12.94 MHz (tt, 105 C, 1.62 V) | 15.20 MHz (1.62 V), 20.44 MHz (1.98 V) | 23.86 MHz (ff, -40 C, 1.98 V) | met | extracted core |
 | span_ss_hot_low_supply | at least 12 MHz | 10.86 MHz (ss, 105 C, 1.62 V) | | | missed, pending | extracted core |
 | wakeup | at most 2 us | 1.04 us (ff) | 1.15 us | 1.15 us (tt) | met | extracted core |
 | sleep | at most 1 uA | 0.008 uA (ss, 105 C) | 0.031 uA (105 C) | 0.151 uA (ff, 105 C) | met | extracted core |
@@ -41,7 +41,7 @@ Figures come from one run, `.ci/run` on a clean clone of commit b34d263 on 2026-
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
 | pulling (project row) | 0.9 to 1.1 | | 0.954 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. Three of the four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror and `logic_comb_every_cycle` by the logic bench. `tail_reference_resistor_long` is not caught. With the keep-alive at w=6 it drives both rings to about 40 MHz at tt, where the model refuses to decode a sample that advances a ring by 14 states or more, so the agreement bench exits without a figure, which is no catch, and at ss and ff agreement reads 0.92% and passes. It stands in `signoff/pending`. The drawn blocks' own configurations, run afterwards on the same clone at commit c0ade67 (documents and the pending list changed only), give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (52.5% in `signoff sim` with the slip at l=7; it passes at ss and ff, for the reason given in the design notes). In the CI run of b34d263 this fault was drawn at l=12, drove the rings to about 40 MHz, where the model declines to decode, and was not caught. The drawn blocks' own configurations, run afterwards on the same clone at commit c0ade67 (documents and the pending list changed only), give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ The sign-off configuration `signoff/adc.toml` is of kind models and includes the
 | logic | command (`scripts/logic_bench.py`): mkp_digital in Icarus against the model's tap words and the bit-exact reference `model/logic.py`, with pd pulses, a reset pulse and bubbles, and a reset test | failures, unknown_outputs, vectors |
 | flow | command (`scripts/flow.py`): the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations |
 
-A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it. The planted fault `opening_strip_unwired` leaves one diffusion strip of every MOS row unwired in the layout script, and LVS of mkp_mirror must fail with it. The planted fault `tail_reference_resistor_long` draws the tail reference's degeneration six times too long, so the rings run near 37 MHz at tt and the model's codes lose a turn, and the agreement row must fail with it. The planted logic fault `logic_comb_every_cycle` loads the second comb's delay register every cycle, and the logic bench must fail with it.
+A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it. The planted fault `opening_strip_unwired` leaves one diffusion strip of every MOS row unwired in the layout script, and LVS of mkp_mirror must fail with it. The planted fault `tail_reference_resistor_long` draws the tail reference's degeneration at l=7 instead of l=2, so the rings run between 37 MHz and 40 MHz at tt and the model's codes lose a turn, and the agreement row must fail with it. The planted logic fault `logic_comb_every_cycle` loads the second comb's delay register every cycle, and the logic bench must fail with it.
 
 ## CPU time
 
