@@ -184,7 +184,7 @@ Span at 105 C and the keep-alive
 
    The ring's curve at ss is strongly compressive at the top, and the two rings cancel its even part, so the odd residue that sets the SNDR at ss changes sign between these sizes. At ss, 1.62 V, 105 C the span is 10.86 MHz, still under 12 MHz, and stands in ``signoff/pending``.
 
-   The faster top of the range also moved the planted fault ``tail_reference_resistor_long``. It now drives both rings to about 40 MHz at tt, where one sample advances a ring by 14 states or more, so the model refuses to decode, the agreement bench exits without a figure and the fault is not caught (CI run of b34d263). It stands in ``signoff/pending``. A milder slip that still wraps, or a model that decodes the lost turns as the logic does, was not tried.
+   The faster top of the range also moved the planted fault ``tail_reference_resistor_long``. Drawn at l=12 it drove both rings to about 40 MHz at tt, where one sample advances a ring by 14 states or more, so the model declined to decode, the agreement bench exited without a figure and the fault was not caught (CI run of b34d263). The slip is now drawn at l=7. Ring N then runs from 27.8 MHz to 38.6 MHz at tt (tuning bench, l=6 gave a top of 37.6 MHz), inside the band from 37 MHz to 40 MHz where turns are lost but decoded, and agreement reads 52.5% at tt, 0.61% at ss and 0.59% at ff (``signoff sim``, extracted core).
 
 Model, logic and flow
 ---------------------
