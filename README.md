@@ -64,7 +64,7 @@ Figures from runs outside the sign-off, each with `signoff sim` on the extracted
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off; only a last line of `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout with the kit's set-up, the SKY130 PDK (sky130A) under `$PDK_ROOT`, OpenROAD-flow-scripts with the sky130hd platform under `$FLOW_HOME`, GNU make and Python 3 with pytest, gdstk and NumPy (matplotlib for the datasheet's plots).
+You need the `signoff` command (the project's sign-off; only a last line of `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout with the kit's set-up, the SKY130 PDK (sky130A) under `$PDK_ROOT`, OpenROAD-flow-scripts with the sky130hd platform under `$FLOW_HOME`, GNU make and Python 3 with its venv module. The first make target that needs Python installs pytest, gdstk, NumPy and matplotlib from the package registry into `build/venv`, and the sign-off runs the benches' scripts with that Python.
 
 Draw the core and run the sign-off of the macro (the logic, the sizing tables and the replica of the ring's sources are built first):
 
@@ -75,9 +75,9 @@ Run the tests:
 
     make test
 
-Run the logic through the OpenROAD flow on its own with `make flow` (see `flow/README.md`). After a sign-off, `python3 scripts/datasheet_plots.py` draws the datasheet's plots from `build/signoff/adc` into `doc/`.
+Run the logic through the OpenROAD flow on its own with `make flow` (see `flow/README.md`). After a sign-off, `build/venv/bin/python3 scripts/datasheet_plots.py` draws the datasheet's plots from `build/signoff/adc` into `doc/`.
 
-`.ci/run` does all of this except the plots on a fresh machine, after it installs pytest, gdstk and NumPy into `build/venv`, and runs `signoff run` on every configuration in `signoff/`. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
+`.ci/run` does all of this except the plots on a fresh machine with the same `build/venv`, and runs `signoff run` on every configuration in `signoff/`. A whole sign-off of the macro takes about 95 minutes on 8 cores. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
 
 ## Layout of the project
 
