@@ -173,6 +173,9 @@ Crossed corners
 Figures printed from failed measurements
    The ring bench filled its frequency vector with the preset values 0 to 7 when the ring did not start, and printed them as frequencies, and the headroom bench printed 1e9 mV when it could not read a device, as on an extracted netlist. Neither feeds a row, but both figures were wrong. The ring bench now prints nothing unless every window holds two whole periods, and the headroom bench prints nothing unless it read at least one device.
 
+Tuning window read a few fs early
+   The first tuning run at tt, 1.62 V, 105 C printed no figure. One ring rose exactly at the start of the 0.2 us window, the interpolated crossing read 0.19999 us, and the bench took it for a failed measurement. A failed measurement leaves 0, so the bench now rejects only a first rise before 0.1 us.
+
 Span at 105 C and the keep-alive
    The locked tuning rows run each corner at its own temperature only, and the first runs at both temperature ends gave a span of 11.39 MHz at tt, 1.62 V, 105 C (13.73 to 25.12 MHz) and 9.03 MHz at ss, 1.62 V, 105 C, against 12 MHz (tuning bench, extracted core). The front end gives the ring the same current window hot, but the top of the ring's range falls. The keep-alive MKA (w=16) sets VL while no falling ramp runs and sits in weak inversion, so its Vgs falls with temperature, while VC comes from the strongly inverted diode MCR and hardly moves. At 45 uA VL idled 0.39 V at -40 C and 0.49 V at 105 C (tt, scratch operating point of the sources alone), each falling ramp starts near that level once S joins VL, and at 1.62 V the ramp runs out of room under the detector's threshold. No single size of MCR gives VC a falling temperature coefficient at the same level (scratch grid over w and l), and MCR at l=4 would leave VM at 0.10 V at ss, -40 C. A narrower keep-alive lowers VL by more hot than cold, and the ramp capacitors were widened to hold fmax at tt, 1.98 V, -40 C (35.36 MHz before). Each attempt was run with the tuning bench and, where its tuning held, the model bench (``signoff sim``, extracted core):
 
@@ -229,6 +232,12 @@ Tap names in the wake-up plot
 
 Simulation time
 ---------------
+
+Tuning runs made twice
+   The first rows at the temperature ends ran the tuning bench at -40 C and 105 C at every corner, so ss at -40 C and ff at 105 C were run twice, once for the locked rows and once for the new ones (four of 18 runs, about 700 s, CI run of b34d263). Each corner's rows now name only the ends that the locked rows leave out.
+
+Tests on a fresh clone
+   ``make test`` ran ``python3 -m pytest`` from PATH, which on a fresh machine has no pytest, and ``make layout`` made a venv with gdstk alone. The Makefile now installs every package that the project imports into ``build/venv`` and runs the tests, the tables, the replica, the layout and the sign-off's scripts with it, and ``.ci/run`` uses the same target. ``make test`` and ``make layout`` then passed on a fresh clone with an empty HOME.
 
 Solver settings against simulated time
    On a 2.2 us whole-macro run of the first cut at tt (four at once, 8 cores), KLU took 266 s of analysis, KLU with trtol=20 256 s, with reltol=3e-3 and trtol=10 261 s, and with abstol=1e-10, chgtol=1e-15 and vntol=1e-5 309 s. The ring frequency moved by at most 0.16% and the supply current by 0.1%. None of these is worth its risk, so the whole-circuit decks keep KLU's defaults and the CPU time is cut by shorter runs.
