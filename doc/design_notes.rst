@@ -185,6 +185,8 @@ Span at 105 C and the keep-alive
    - MKA w=8, ramp capacitors w=4.5: span 12.63 MHz, fmax 35.54 MHz, SNDR 57.2 dB at tt, 52.2 dB at ss and 43.8 dB at ff.
    - MKA w=6, ramp capacitors w=4.5, kept: span 12.94 MHz at tt, 1.62 V, 105 C, fmax 35.66 MHz at tt, 1.98 V, -40 C, SNDR 59.8 dB at tt, 50.4 dB at ss and 45.1 dB at ff (cubic term +0.008, +0.025 and +0.046). mkp_ring's span at ss from 15 uA to 45 uA rose from 12.5 MHz to 13.9 MHz, over its 13.2 MHz.
 
+   With the keep-alive at w=6, MSN stays in saturation at ss, -40 C, 1.62 V. Its drain VM sits at 0.148 V at 15 uA and 0.222 V at 45 uA, against a saturation voltage of 0.093 V and 0.150 V, where w=16 gave 0.155 V and 0.233 V (scratch operating point of the sources alone, fed from a copy of MF, schematic).
+
    The ring's curve at ss is strongly compressive at the top, and the two rings cancel its even part, so the odd residue that sets the SNDR at ss changes sign between these sizes. At ss, 1.62 V, 105 C the span is 10.86 MHz, still under 12 MHz, and stands in ``signoff/pending``.
 
    The faster top of the range also moved the planted fault ``tail_reference_resistor_long``. Drawn at l=12 it drove both rings to about 40 MHz at tt, where one sample advances a ring by 14 states or more, so the model declined to decode, the agreement bench exited without a figure and the fault was not caught (CI run of b34d263). The slip is now drawn at l=7. Ring N then runs from 27.8 MHz to 38.6 MHz at tt (tuning bench, l=6 gave a top of 37.6 MHz), inside the band from 37 MHz to 40 MHz where turns are lost but decoded, and agreement reads 52.5% at tt, 0.61% at ss and 0.59% at ff (``signoff sim``, extracted core).
