@@ -108,7 +108,7 @@ A bubble in a sampled word (one tap read wrongly near its edge) moves that ring'
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4cfd75e on 2026-12-21. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the ring frequencies also cover both supply ends at the corner's own temperature and at -40 C and 105 C. "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 770212b on 2026-12-21. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the ring frequencies also cover both supply ends at the corner's own temperature and at -40 C and 105 C. "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1

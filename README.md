@@ -16,7 +16,7 @@ The macro is not signed off. The front end's noise is over its limit at 105 C an
 
 ## Results
 
-Figures come from one run, `.ci/run` on a clean clone of commit 4cfd75e on 2026-12-21, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
+Figures come from one run, `.ci/run` on a clean clone of commit 770212b on 2026-12-21, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
@@ -159,27 +159,28 @@ A sample is bad when either ring's code differs by two states or more from that 
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The whole of `.ci/run` took 94 min of wall time. The sign-off of the macro took 87 min 15 s of wall time and 355 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts, and the four block configurations took 15 min of CPU time.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The whole of `.ci/run` took 84 min of wall time. The sign-off of the macro took 77 min 43 s of wall time and 366 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts, and the four block configurations took 11 min, so the sign-off sums to 377 CPU-minutes. The build, the layout script and the tests were not timed.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| steps | 8 (three corners, five mismatch samples at tt) | 5175 | 692 |
-| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 3038 | 270 |
-| model | 8 (three corners, five mismatch samples at tt) | 2994 | 411 |
-| agreement with the planted fault `tail_reference_resistor_long` | 3 | 2562 | 953 |
-| sine | 1 | 2275 | 2275 |
-| agreement | 3 | 2023 | 728 |
-| pulling | 1 | 1507 | 1507 |
-| wakeup | 3 | 942 | 346 |
-| flow | 1 | 571 | 571 |
-| active | 1 | 352 | 352 |
-| sleep | 3 | 193 | 67 |
-| sleep with the planted fault `reference_switch_left_out` | 3 | 178 | 62 |
-| noise, loop | 9 | 12 | 2 |
+| steps | 8 (three corners, five mismatch samples at tt) | 5380 | 757 |
+| model | 8 (three corners, five mismatch samples at tt) | 3688 | 478 |
+| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 3083 | 288 |
+| sine | 1 | 2358 | 2358 |
+| agreement | 3 | 2183 | 773 |
+| agreement with the planted fault `tail_reference_resistor_long` | 3 | 2096 | 756 |
+| pulling | 1 | 1060 | 1060 |
+| wakeup | 3 | 953 | 349 |
+| flow | 1 | 564 | 564 |
+| active | 1 | 321 | 321 |
+| sleep | 3 | 184 | 64 |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 151 | 51 |
+| noise, loop | 9 | 13 | 2 |
 | logic, ideal, logic with its planted fault | 3 | not counted | |
-| all, macro | 61 | 21820 | |
-| ring_block (mkp_ring) | 3 | 430 | 158 |
-| vco_pair (mkp_vco) | 3 | 300 | 107 |
+| all, macro | 61 | 22034 | |
+| ring_block (mkp_ring) | 3 | 377 | 130 |
+| vco_pair (mkp_vco) | 3 | 187 | 65 |
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
+| all, every configuration | 93 | 22598 (377 CPU-minutes by `time`, start-up and scripts included) | |
 
-The macro's sign-off alone is about 2.4 times the whole of CI's budget of 150 CPU-minutes, and the sine, pulling and faulted agreement runs each take more than 15 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
+The macro's sign-off alone is about 2.4 times the whole of CI's budget of 150 CPU-minutes, and the sine and pulling runs each take more than 15 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
