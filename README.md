@@ -77,7 +77,7 @@ Run the tests:
 
 Run the logic through the OpenROAD flow on its own with `make flow` (see `flow/README.md`). After a sign-off, `build/venv/bin/python3 scripts/datasheet_plots.py` draws the datasheet's plots from `build/signoff/adc` into `doc/`.
 
-`.ci/run` does all of this except the plots on a fresh machine with the same `build/venv`, and runs `signoff run` on every configuration in `signoff/`. A whole sign-off of the macro takes about 95 minutes on 8 cores. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
+`.ci/run` does all of this except the plots on a fresh machine with the same `build/venv`, and runs `signoff run` on every configuration in `signoff/`. A whole sign-off of the macro takes 78 to 87 minutes on 8 cores. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
 
 ## Layout of the project
 
