@@ -5,12 +5,12 @@
 XMSN VM X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 * cascode, standard flavour so that its gate also sets the keep-alive's level
 XMCS VL VC VM VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* keep-alive on VL, lvt on the same gate: it holds VL near the cascode's edge when no
+* keep-alive on VL, lvt on the same gate: it holds VL above the cascode's edge when no
 * falling ramp runs and is cut off once a ramp lifts VL. Short, because its channel
-* charge comes and goes at every ramp and lands on VC. Narrow, because its Vgs in weak
-* inversion falls with temperature while VC does not: at w=16 VL idled 0.1 V higher at
-* 105 C than at -40 C, and the falling ramp ran out of room under the detector at 1.62 V.
-XMKA VL VC VDD VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* charge comes and goes at every ramp and lands on VC. Its Vgs in weak inversion falls
+* with temperature while VC does not, so VL idles about 0.1 V higher at 105 C than at
+* -40 C, which leaves the falling ramp less room under the detector at 1.62 V.
+XMKA VL VC VDD VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * PMOS leg, a 1:4 copy of MF into the ramp source
 XML PG X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
@@ -49,10 +49,9 @@ XMPR0 U0 T0 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 p
 * The falling ramp current crosses R, so S trips I*R early and the period loses a
 * constant C*R. This cancels most of the stage's fixed delay (l=22, about 10.5 kOhm).
 XR0 S0 C0 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-* ramp capacitance, an nfet and a pfet gate so that one is inverted over each half of the swing;
-* w=4.5 holds the ring under 36 MHz at +FS at tt, 1.98 V, -40 C with the narrow keep-alive
-XMCN0 VSS C0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP0 VDD C0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* ramp capacitance, an nfet and a pfet gate so that one is inverted over each half of the swing
+XMCN0 VSS C0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP0 VDD C0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 * keepers on S, gated by the previous tap so that they never fight a ramp
 XMPK0 S0 N0 KP0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG0 KP0 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,8 +79,8 @@ XMNR1 D1 T1 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA1 C1 T0 U1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR1 U1 T1 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR1 S1 C1 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN1 VSS C1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP1 VDD C1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN1 VSS C1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP1 VDD C1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK1 S1 N1 KP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG1 KP1 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK1 S1 N1 KN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,8 +102,8 @@ XMNR2 D2 T2 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA2 C2 T1 U2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR2 U2 T2 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR2 S2 C2 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP2 VDD C2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP2 VDD C2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK2 S2 N2 KP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG2 KP2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK2 S2 N2 KN2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -125,8 +124,8 @@ XMNR3 D3 T3 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA3 C3 T2 U3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR3 U3 T3 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR3 S3 C3 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN3 VSS C3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP3 VDD C3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN3 VSS C3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP3 VDD C3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK3 S3 N3 KP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG3 KP3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK3 S3 N3 KN3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -147,8 +146,8 @@ XMNR4 D4 T4 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA4 C4 T3 U4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR4 U4 T4 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR4 S4 C4 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN4 VSS C4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP4 VDD C4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN4 VSS C4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP4 VDD C4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK4 S4 N4 KP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG4 KP4 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK4 S4 N4 KN4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,8 +168,8 @@ XMNR5 D5 T5 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA5 C5 T4 U5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR5 U5 T5 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR5 S5 C5 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN5 VSS C5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP5 VDD C5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN5 VSS C5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP5 VDD C5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK5 S5 N5 KP5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG5 KP5 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK5 S5 N5 KN5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -191,8 +190,8 @@ XMNR6 D6 T6 VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMPA6 C6 T5 U6 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR6 U6 T6 VH VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR6 S6 C6 VSS sky130_fd_pr__res_high_po w=0.69 l=22
-XMCN6 VSS C6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMCP6 VDD C6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMCN6 VSS C6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMCP6 VDD C6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMPK6 S6 N6 KP6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPG6 KP6 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNK6 S6 N6 KN6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

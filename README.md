@@ -101,8 +101,8 @@ Run the logic through the OpenROAD flow on its own with `make flow` (see `flow/R
 |---|---|---|
 | mkp_gm | 96.8 x 217.4 | `signoff/mkp_gm.toml`, degeneration (resistance between SP and SN) |
 | mkp_mirror | 79.6 x 98.3 | `signoff/mkp_mirror.toml`, match of the MF pair as drawn and over mismatch, and the planted layout fault `opening_strip_unwired` |
-| mkp_ring | 150.6 x 156.2 | `signoff/mkp_ring.toml`, frequency at 15, 30 and 45 uA and the span |
-| mkp_vco | 150.6 x 314.3 | `signoff/mkp_vco.toml`, frequency offset between the two rings at 30 uA |
+| mkp_ring | 150.6 x 161.2 | `signoff/mkp_ring.toml`, frequency at 15, 30 and 45 uA and the span |
+| mkp_vco | 150.6 x 324.3 | `signoff/mkp_vco.toml`, frequency offset between the two rings at 30 uA |
 
 ![mkp_ring](doc/layout_mkp_ring.png)
 
