@@ -183,13 +183,13 @@ Span at 105 C and the keep-alive
    - MKA w=4: span 14.10 MHz, fmax 36.31 MHz.
    - MKA w=4, ramp capacitors w=4.6: every crossing met but ss, 1.62 V, 105 C (11.73 MHz), but mkp_ring's high_end reached 33.0 MHz at tt and the model's SNDR fell to 48.6 dB at tt, 40.6 dB at ss and 44.5 dB at ff (cubic term -0.030 at tt). Left out.
    - MKA w=8, ramp capacitors w=4.5: span 12.63 MHz, fmax 35.54 MHz, SNDR 57.2 dB at tt, 52.2 dB at ss and 43.8 dB at ff.
-   - MKA w=6, ramp capacitors w=4.5, kept: span 12.94 MHz at tt, 1.62 V, 105 C, fmax 35.66 MHz at tt, 1.98 V, -40 C, SNDR 59.8 dB at tt, 50.4 dB at ss and 45.1 dB at ff (cubic term +0.008, +0.025 and +0.046). mkp_ring's span at ss from 15 uA to 45 uA rose from 12.5 MHz to 13.9 MHz, over its 13.2 MHz.
+   - MKA w=6, ramp capacitors w=4.5: span 12.94 MHz at tt, 1.62 V, 105 C, fmax 35.66 MHz at tt, 1.98 V, -40 C, SNDR 59.8 dB at tt, 50.4 dB at ss and 45.1 dB at ff (cubic term +0.008, +0.025 and +0.046), and 53.2 dB to 60.4 dB over five mismatch samples (CI runs of b34d263 and 770212b). mkp_ring's span at ss from 15 uA to 45 uA rose from 12.5 MHz to 13.9 MHz, over its 13.2 MHz. Kept for a while, then left out (below).
 
    With the keep-alive at w=6, MSN stays in saturation at ss, -40 C, 1.62 V. Its drain VM sits at 0.148 V at 15 uA and 0.222 V at 45 uA, against a saturation voltage of 0.093 V and 0.150 V, where w=16 gave 0.155 V and 0.233 V (scratch operating point of the sources alone, fed from a copy of MF, schematic).
 
-   The ring's curve at ss is strongly compressive at the top, and the two rings cancel its even part, so the odd residue that sets the SNDR at ss changes sign between these sizes. At ss, 1.62 V, 105 C the span is 10.86 MHz, still under 12 MHz, and stands in ``signoff/pending``.
+   The sizing at w=6 was taken back. Against the ring at w=16 it cost the model 8.6 dB of SNDR at ss (59.0 dB to 50.4 dB) and 5.0 dB over mismatch (58.2 dB to 53.2 dB in the worst of five samples, with HD2 of -56.2 to -57.7 dBc from the rings' mismatch in three), far more than the tenth, about 1 dB, that a change may cost a listed miss. The ring's curve at ss is strongly compressive at the top, and the two rings cancel its even part, so the odd residue that sets the SNDR at ss changes sign between these sizes, and over mismatch the two rings' curves no longer cancel as well. Each recorded sizing that met both the span and the 36 MHz limit lost more than 6 dB of SNDR at some corner. MKA is back at w=16 and the ramp capacitors at w=4.4. The sign-off run of 6ac4b91 then gives 11.39 MHz at tt, 1.62 V, 105 C and 9.03 MHz at ss, 1.62 V, 105 C, each a row of its own in ``signoff/pending``, SNDR of 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff, 58.2 dB to 67.0 dB over mismatch, and 12.54 MHz for mkp_ring's span at ss.
 
-   The faster top of the range also moved the planted fault ``tail_reference_resistor_long``. Drawn at l=12 it drove both rings to about 40 MHz at tt, where one sample advances a ring by 14 states or more, so the model declined to decode, the agreement bench exited without a figure and the fault was not caught (CI run of b34d263). The slip is now drawn at l=7. Ring N then runs from 27.8 MHz to 38.6 MHz at tt (tuning bench, l=6 gave a top of 37.6 MHz), inside the band from 37 MHz to 40 MHz where turns are lost but decoded, and agreement reads 52.5% at tt, 0.61% at ss and 0.59% at ff (``signoff sim``, extracted core).
+   The narrow keep-alive's faster top of the range had also moved the planted fault ``tail_reference_resistor_long``. Drawn at l=12 it drove both rings to about 40 MHz at tt, where one sample advances a ring by 14 states or more, so the model declined to decode, the agreement bench exited without a figure and the fault was not caught (CI run of b34d263). It was drawn at l=7 while the keep-alive stood at w=6 (52.5% at tt). With the ring restored it is back at l=12: the rings peak near 37.2 MHz at tt, and agreement reads 51.9% at tt, 0.98% at ss and 1.63% at ff (sign-off run of 6ac4b91, extracted core).
 
 Model, logic and flow
 ---------------------

@@ -144,7 +144,7 @@ The first transistor cut was reviewed from its netlists and from the figures of 
      - moderate
      - The loop bench breaks each loop at -FS, 0 and +FS and prints the worst.
      - Stability row at every corner.
-   * - Tuning ran at each corner's own temperature only, and the span at tt, 1.62 V, 105 C was 11.39 MHz.
+   * - Tuning ran at corner temperatures only; span at tt, 1.62 V, 105 C was 11.39 MHz.
      - moderate
-     - Keep-alive narrowed to w=6, ramp capacitors widened to w=4.5.
-     - Tuning rows at -40 C and 105 C. ss, 1.62 V, 105 C stays listed.
+     - None kept: each sizing that met it lost over 1 dB of SNDR or passed 36 MHz.
+     - Rows at both temperature ends; listed.
