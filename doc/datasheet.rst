@@ -3,7 +3,7 @@ meerkat-phase datasheet
 
 meerkat-phase is an open-loop VCO delta-sigma ADC hard macro for SKY130 that digitizes a differential signal of ±200 mV at 0.6 V common mode over a 100 kHz band. A degenerated pfet pair turns the input into two complementary currents, and each current sets one 7-stage current-starved ring oscillator. Fourteen StrongARM flip-flops sample the seven taps of each ring at 40 MHz. Each ring carries its quantization error into the next sample, so the quantization noise is shaped to first order at an oversampling ratio of 200. The logic decodes each ring's phase into one of 14 states, takes the modulo-14 first difference of each ring, subtracts the two and decimates by 128 with a sinc2 filter to a 19-bit word at 312.5 kHz.
 
-The macro is not signed off. The in-band noise of the front end and the SNDR of the model are over their limits at some corners, the ring's span is under its limit at ss, 1.62 V, 105 C, and these rows stand in `signoff/pending` with their figures (see Limitations).
+The macro is not signed off. The in-band noise of the front end and the SNDR of the model are over their limits at some corners, the ring's span is under its limit at 1.62 V, 105 C at tt and at ss, and these rows stand in `signoff/pending` with their figures (see Limitations).
 
 Pins
 ----
@@ -108,7 +108,7 @@ A bubble in a sampled word (one tap read wrongly near its edge) moves that ring'
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 770212b on 2026-12-21. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the ring frequencies also cover both supply ends at the corner's own temperature and at -40 C and 105 C. "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 89608c8 on 2026-12-22, except where Limitations names another bench. The columns give the least, the typical (tt) and the greatest figure over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the ring frequencies also cover both supply ends at the corner's own temperature and at -40 C and 105 C. "Extracted core" means that the transconductor, mirrors and rings were simulated from their extracted layouts (capacitance only) and the bias, sampler and clock driver from their schematics with estimated wire loads. "Model" means the Python model, characterised on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -123,36 +123,36 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 77
    * - Front-end noise, 100 Hz to 100 kHz
      - at most 20 uV
      - 16.98 uV (ff, -40 C)
-     - 18.97 uV (-40 C), 23.12 uV (105 C)
-     - 25.16 uV (ss, 105 C)
+     - 18.97 uV (-40 C), 23.11 uV (105 C)
+     - 25.15 uV (ss, 105 C)
      - missed at four of six, pending
      - extracted core, .noise
    * - Lowest ring frequency over full scale
      - at least 8 MHz
-     - 9.94 MHz (ff, -40 C, 1.98 V)
-     - 13.35 MHz (1.62 V), 12.35 MHz (1.98 V)
-     - 14.76 MHz (ss, 105 C, 1.62 V)
+     - 10.10 MHz (ff, -40 C, 1.98 V)
+     - 13.42 MHz (1.62 V), 12.53 MHz (1.98 V)
+     - 14.53 MHz (ss, 105 C, 1.62 V)
      - met
      - extracted core
    * - Highest ring frequency over full scale
      - at most 36 MHz
-     - 25.63 MHz (ss, 105 C, 1.62 V)
-     - 28.55 MHz (1.62 V), 32.80 MHz (1.98 V)
-     - 35.66 MHz (tt, -40 C, 1.98 V)
+     - 23.56 MHz (ss, 105 C, 1.62 V)
+     - 27.19 MHz (1.62 V), 31.47 MHz (1.98 V)
+     - 35.36 MHz (tt, -40 C, 1.98 V)
      - met
      - extracted core
    * - Span over full scale, smaller ring
      - at least 12 MHz
-     - 10.86 MHz (ss, 105 C, 1.62 V), next 12.94 MHz (tt, 105 C, 1.62 V)
-     - 15.20 MHz (1.62 V), 20.44 MHz (1.98 V)
-     - 23.86 MHz (ff, -40 C, 1.98 V)
-     - missed at ss, 1.62 V, 105 C, pending
+     - 9.03 MHz (ss, 105 C, 1.62 V)
+     - 13.76 MHz (1.62 V), 18.93 MHz (1.98 V), 11.39 MHz (105 C, 1.62 V)
+     - 23.45 MHz (ff, -40 C, 1.98 V)
+     - missed at 1.62 V, 105 C at tt and ss, pending
      - extracted core
    * - Wake-up, ring period within 1%
      - at most 2 us
-     - 1.04 us (ff)
-     - 1.15 us
-     - 1.15 us (tt)
+     - 1.09 us (ff)
+     - 1.16 us
+     - 1.16 us (tt)
      - met
      - extracted core
    * - Power-down current at 105 C
@@ -165,7 +165,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 77
    * - Active current, logic excluded
      - at most 320 uA
      -  
-     - 304.2 uA
+     - 302.8 uA
      -  
      - met
      - extracted core
@@ -192,23 +192,23 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 77
      - extracted core with the logic
    * - SNDR at -3 dBFS near 10 kHz
      - at least 60 dB
-     - 45.1 dB (ff)
-     - 59.8 dB
-     - 59.8 dB (tt), 50.4 dB at ss
+     - 45.3 dB (ff)
+     - 58.8 dB
+     - 59.0 dB (ss)
      - missed, pending
      - model
    * - SNDR over five mismatch samples
      - at least 60 dB
-     - 53.2 dB
+     - 58.2 dB
      -  
-     - 60.4 dB
-     - missed in four, pending
+     - 67.0 dB
+     - missed in three, pending
      - model
    * - Mean code, model against transistors
      - at most 2%
-     - 0.24% (tt)
-     - 0.24%
-     - 0.44% (ff)
+     - 0.11% (ss)
+     - 0.21%
+     - 0.21% (tt)
      - met
      - model and extracted core
    * - Noise slope, ideal linear VCO
@@ -249,12 +249,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 77
    * - P-N frequency difference at +0.5% of full scale, measured over expected (project row)
      - 0.9 to 1.1
      -  
-     - 0.954
+     - 0.938
      -  
      - met
      - extracted core
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed at every corner and gate nothing. The planted faults are caught: the power-down switch of the reference left out (sleep row), a diffusion strip left unwired in the layout (LVS of mkp_mirror), the second comb loaded every cycle (logic bench), and the tail reference's degeneration drawn three and a half times too long, which runs the rings to about 38.6 MHz at tt so that the model's codes lose a turn (agreement row, caught at tt only).
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed at every corner and gate nothing. The planted faults are caught: the power-down switch of the reference left out (sleep row), a diffusion strip left unwired in the layout (LVS of mkp_mirror), the second comb loaded every cycle (logic bench), and the tail reference's degeneration drawn six times too long, which runs the rings to about 37.2 MHz at tt so that the model's codes lose a turn (agreement row, caught at tt only).
 
 Main curves
 -----------
@@ -287,8 +287,8 @@ Limitations
 The following figures are not met, and each stands in ``signoff/pending`` with its reason.
 
 - The front end's input-referred noise is 16.98 uV to 25.15 uV over the corners and both temperature ends, against 20 uV. The ring's 1:4 PMOS leg and the mirror device MF dominate, and a 1:1 leg would cost about 45 uA that the active-current limit cannot give.
-- The model's SNDR is 59.8 dB at tt, 50.4 dB at ss and 45.1 dB at ff, against 60 dB at the worst corner, and is limited by the third harmonic. The drawn ring's tuning curve bends at the high end because each stage's node shares charge with the wiring of the shared rails VL and VH at the start of a falling ramp. The schematic ring gives about 71 dB at tt and 70 dB at ff.
+- The model's SNDR is 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff, and 58.2 dB in the worst of five mismatch samples at tt, against 60 dB, and is limited by the third harmonic. The drawn ring's tuning curve bends at the high end because each stage's node shares charge with the wiring of the shared rails VL and VH at the start of a falling ramp. The schematic ring gives about 71 dB at tt and 70 dB at ff.
 - The bias block, the sampler, the clock driver and the macro's top level are not drawn, so the wire loads between blocks are estimates.
-- No bound on the ring current is built. Beyond about 37 MHz a ring advances by 14 states in some samples and the codes lose a turn. At 60 uA, about twice full scale, the extracted ring runs at 37.6 MHz at tt, and at about 30.6 MHz at ss and 34.6 MHz at ff (ring bench), and an earlier ring reached 41.5 MHz at ff, -40 C, 1.98 V.
-- At ss, 1.62 V, 105 C, inside the specified range, the ring saturates above about 40 uA and the span over full scale is 10.86 MHz against 12 MHz (tuning bench, extracted core).
+- No bound on the ring current is built. Beyond about 37 MHz a ring advances by 14 states in some samples and the codes lose a turn. At 60 uA, about twice full scale, the extracted ring runs at 35.6 MHz at tt, about 28.8 MHz at ss and 33.7 MHz at ff (ring bench), but at 41.5 MHz at ff, -40 C, 1.98 V with resistors and capacitors low.
+- At 1.62 V and 105 C, inside the specified range, the span over full scale is 11.39 MHz at tt and 9.03 MHz at ss against 12 MHz (tuning bench, extracted core), and at ss the ring saturates above about 40 uA. With the resistors and capacitors at the other extreme from the transistors, it is 10.90 MHz at ff (resistors and capacitors high) and 11.41 MHz at ss (low) at 1.62 V, 105 C (crossed corners, tuning bench, extracted core).
 - The model takes the sampler's rising and falling decision delays from the sampler bench on the schematic, not from a run at each corner.

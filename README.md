@@ -12,55 +12,56 @@ meerkat-phase is an open-loop VCO delta-sigma ADC hard macro for SKY130. It digi
 
 Each ring's nfet source is an exact copy of the mirror device MF that conducts all the time into a cascode, and its pfet ramp source takes its gate from a 1:4 copy. A resistor between each stage's ramp capacitor and its switch node cancels most of the stage's fixed delay. The transconductor (mkp_gm), the mirrors (mkp_mirror) and the ring (mkp_ring, placed twice in mkp_vco) are drawn by one gdstk script, pass Magic and KLayout DRC and netgen LVS, and every row of the specification simulates their extracted netlists. The bias block, the sampler and the clock driver are still schematics.
 
-The macro is not signed off. The front end's noise is over its limit at 105 C and at ss, -40 C after four recorded attempts, and the model's SNDR is under 60 dB at every corner, most at ff, after three recorded attempts on the ring's linearity. The ring's span is under 12 MHz at ss, 1.62 V, 105 C. These items, and every other figure not yet met, stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN.
+The macro is not signed off. The front end's noise is over its limit at 105 C and at ss, -40 C after four recorded attempts, and the model's SNDR is under 60 dB at every corner, most at ff, after three recorded attempts on the ring's linearity. The ring's span over full scale is under 12 MHz at 1.62 V, 105 C at tt and at ss, and the drawn ring's span from 15 uA to 45 uA at ss is under the project's 13.2 MHz. These items, and every other figure not yet met, stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN.
 
 ## Results
 
-Figures come from one run, `.ci/run` on a clean clone of commit 770212b on 2026-12-21, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
+Figures come from one run, `.ci/run` on a clean clone of commit 89608c8 on 2026-12-22, which ran `signoff run` on every configuration in `signoff/`. In every bench of that run mkp_gm, mkp_mirror and mkp_ring are simulated from their extracted layouts (capacitance only), and mkp_bias, mkp_saff and mkp_clkdrv from their schematics with estimated wire loads, so each transistor figure below is marked "extracted core". Model figures come from the Python model characterised on the extracted core at the same corner. The project's corners, inside the specification's supply and temperature ranges, are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, resistors and capacitors low), and the tuning rows run at 1.62 V and 1.98 V at each corner, both at the corner's own temperature and at -40 C and 105 C. The [datasheet](doc/datasheet.rst) gives the same figures with its plots.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.12 uV (105 C) | 25.16 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
-| fmin, fmin_tt_temp_ends, fmin_ss_hot, fmin_ff_cold | at least 8 MHz | 9.94 MHz (ff, -40 C, 1.98 V) | 13.35 MHz (1.62 V), 12.35 MHz (1.98 V) | 14.76 MHz (ss, 105 C, 1.62 V) | met | extracted core |
-| fmax, fmax_tt_temp_ends, fmax_ss_hot, fmax_ff_cold | at most 36 MHz | 25.63 MHz (ss, 105 C, 1.62 V) | 28.55 MHz (1.62 V), 32.80 MHz (1.98 V) | 35.66 MHz (tt, -40 C, 1.98 V) | met | extracted core |
-| span, span_tt_temp_ends, span_ff_cold, span_ss_hot_high_supply | at least 12 MHz | 12.94 MHz (tt, 105 C, 1.62 V) | 15.20 MHz (1.62 V), 20.44 MHz (1.98 V) | 23.86 MHz (ff, -40 C, 1.98 V) | met | extracted core |
-| span_ss_hot_low_supply | at least 12 MHz | 10.86 MHz (ss, 105 C, 1.62 V) | | | missed, pending | extracted core |
-| wakeup | at most 2 us | 1.04 us (ff) | 1.15 us | 1.15 us (tt) | met | extracted core |
+| noise | at most 20 uV | 16.98 uV (ff, -40 C) | 18.97 uV (-40 C), 23.11 uV (105 C) | 25.15 uV (ss, 105 C) | missed in four of six runs, pending | extracted core |
+| fmin, fmin_tt_temp_ends, fmin_ss_hot, fmin_ff_cold | at least 8 MHz | 10.10 MHz (ff, -40 C, 1.98 V) | 13.42 MHz (1.62 V), 12.53 MHz (1.98 V) | 14.53 MHz (ss, 105 C, 1.62 V) | met | extracted core |
+| fmax, fmax_tt_temp_ends, fmax_ss_hot, fmax_ff_cold | at most 36 MHz | 23.56 MHz (ss, 105 C, 1.62 V) | 27.19 MHz (1.62 V), 31.47 MHz (1.98 V) | 35.36 MHz (tt, -40 C, 1.98 V) | met | extracted core |
+| span, span_tt_cold, span_tt_hot_high_supply, span_ss_hot_high_supply, span_ff_cold | at least 12 MHz | 12.37 MHz (ss, -40 C, 1.62 V) | 13.76 MHz (1.62 V), 18.93 MHz (1.98 V) | 23.45 MHz (ff, -40 C, 1.98 V) | met | extracted core |
+| span_tt_hot_low_supply | at least 12 MHz | | 11.39 MHz (105 C, 1.62 V) | | missed, pending | extracted core |
+| span_ss_hot_low_supply | at least 12 MHz | 9.03 MHz (ss, 105 C, 1.62 V) | | | missed, pending | extracted core |
+| wakeup | at most 2 us | 1.09 us (ff) | 1.16 us | 1.16 us (tt) | met | extracted core |
 | sleep | at most 1 uA | 0.008 uA (ss, 105 C) | 0.031 uA (105 C) | 0.151 uA (ff, 105 C) | met | extracted core |
-| active | at most 320 uA | | 304.2 uA | | met | extracted core |
+| active | at most 320 uA | | 302.8 uA | | met | extracted core |
 | stability | at least 60 deg | 67.4 deg (ss) | 70.3 deg | 71.5 deg (ff) | met | extracted core |
 | function_typical | at most 0 | | 0 of 196 samples | | met | extracted core and logic |
 | function, function_mismatch | at most 0 | 0 | 0, and 0 in each of 5 samples | 0 | met | extracted core and logic |
-| sndr | at least 60 dB | 45.08 dB (ff) | 59.82 dB | 59.82 dB (tt) | missed, pending | model |
-| sndr_mismatch | at least 60 dB | 53.19 dB | 5 samples at tt | 60.35 dB | missed in four of five, pending | model |
-| agreement | at most 2% | 0.24% (tt) | 0.24% | 0.44% (ff) | met | model and extracted core |
+| sndr | at least 60 dB | 45.28 dB (ff) | 58.81 dB | 58.97 dB (ss) | missed, pending | model |
+| sndr_mismatch | at least 60 dB | 58.16 dB | 5 samples at tt | 66.97 dB | missed in three of five, pending | model |
+| agreement | at most 2% | 0.11% (ss) | 0.21% | 0.21% (tt) | met | model and extracted core |
 | ideal_slope | 19 to 21 dB a decade | | 19.79 dB | | met | model |
 | ideal_floor | at most 1 dB | | 0.036 dB | | met | model |
 | logic_bench, logic_reset | at most 0 | | 0 failures in 6000 cycles, 0 unknown outputs | | met | RTL in Icarus |
 | setup_slack, hold_slack | at least 0 ns | | 0.397 ns (slow corner), 0.121 ns (fast corner) | | met | routed logic, sky130hd |
 | route | at most 0 | | 0 | | met | routed logic, sky130hd |
-| pulling (project row) | 0.9 to 1.1 | | 0.954 | | met | extracted core |
+| pulling (project row) | 0.9 to 1.1 | | 0.938 | | met | extracted core |
 
-The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -82.9 dBc, HD3 of -60.0 dBc and in-band noise of -78.4 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -50.4 dBc at ss and -45.1 dBc at ff. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (52.5%; it passes at ss and ff with 0.59% to 0.61%, for the reason given in the design notes). The drawn blocks' own configurations, in the same run, give:
+The stretch rows (noise at most 12 uV, SNDR at least 66 dB) are missed everywhere and gate nothing. At tt the model gives HD2 of -78.2 dBc, HD3 of -59.0 dBc and in-band noise of -78.0 dBFS with a stage jitter of 5.7 ps (an estimate from .noise of the ring sources); HD3 is -59.2 dBc at ss and -45.3 dBc at ff. The four planted faults are caught: `reference_switch_left_out` by the sleep row at every corner, `opening_strip_unwired` by LVS of mkp_mirror, `logic_comb_every_cycle` by the logic bench, and `tail_reference_resistor_long` by the agreement row at tt (51.9%; it passes at ss and ff with 0.98% and 1.63%, for the reason given in the design notes). The drawn blocks' own configurations, in the same run, give:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
 | mkp_gm | degeneration | 11.5 to 16.5 kOhm | 12.09 kOhm (ff) to 14.77 kOhm (ss) | met |
 | mkp_mirror | match, match_mismatch | at most 1% | 0.0001% as drawn (worst, ff); 0.57% three sigma over 20 mismatch samples at tt | met |
-| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | 30 uA: 20.48 MHz (ff) to 23.45 MHz (ss); 15 uA: 11.39 MHz (ff) at the lowest; 45 uA: 31.87 MHz (tt) at the highest | met |
-| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | 13.95 MHz (ss) to 18.32 MHz (tt) | met |
-| mkp_vco | pair_offset | at most 0.5% | 0.00003% at the worst (ss) | met |
+| mkp_ring | centre, low_end, high_end | 15.4 to 26.1, at least 8.8, at most 32.7 MHz | 30 uA: 20.58 MHz (ff) to 23.14 MHz (tt); 15 uA: 11.54 MHz (ff) at the lowest; 45 uA: 30.42 MHz (tt) at the highest | met |
+| mkp_ring | span (15 uA to 45 uA) | at least 13.2 MHz | 12.54 MHz (ss) to 16.69 MHz (tt) | missed at ss, pending |
+| mkp_vco | pair_offset | at most 0.5% | 0.0005% at the worst (ss) | met |
 
-Figures from runs outside the sign-off, each with `signoff sim` on the extracted core unless stated:
+Figures from runs outside the sign-off, each with `signoff sim` on the extracted core unless stated; the ring bench and `make crossed` rows ran on commit 6ac4b91 on 2026-12-22, which has the same circuit:
 
 | Run | Figure |
 |---|---|
-| ring bench, tt / ss / ff, on the extracted ring | 37.6 / about 30.6 / 34.6 MHz at 60 uA, about twice full scale (at ss from one period, because the last window holds no two, so the bench prints no figure there); first period after power-down 13.5% short at tt and 11.3% at ff |
+| ring bench, tt / ss / ff, on the extracted ring | 35.6 / about 28.8 / 33.7 MHz at 60 uA, about twice full scale (at ss from the two periods of the last window read off the log, because the 46 uA window holds no two, so the bench prints no figure there); first period after power-down 12.6% short at tt and 10.9% at ff |
 | `make sampler` (schematic) | a rising tap flips 165 / 251 / 132 ps after CK and a falling one 51 / 94 / 37 ps after, at tt / ss / ff; the metastable dead band is under 0.1 ps at every corner, and the slowest decision near it settles in 12.3 ns (ff), inside the 12.5 ns to the capture edge |
-| `make crossed`, loop, noise and ring benches, with the keep-alive at w=16 | phase margin 68 to 71 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C the ring gives only 10.4 MHz from 15.5 uA to 44.5 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA (both listed) |
+| `make crossed`, loop, noise and ring benches, and its tuning runs by hand with the same command (make crossed stops when a block row misses) | phase margin 68.0 to 71.4 deg; noise up to 26.3 uV (ff with resistors and capacitors high, 105 C); at ss, 105 C, 1.62 V the ring saturates above about 40 uA, and at ff, -40 C, 1.98 V it reaches 41.5 MHz at 60 uA; fmin 9.66 MHz and fmax 34.28 MHz at the worst; span 10.90 MHz at ff, 105 C, 1.62 V with resistors and capacitors high and 11.41 MHz at ss, 105 C, 1.62 V with them low (the misses are listed under crossed_corners and overload_cap) |
 | wakeup_short at ss (short sleep) | settle_us 1.01 us |
 | headroom bench (`make parts`, schematic, since it reads devices by name) | 218 mV at tt (MB), 65 mV at ss (MT), 90 mV at ff (MP), the least over -FS, 0 and +FS |
-| model bench with the schematic ring at tt and ff, keep-alive at w=16 | SNDR 71.1 dB and 70.4 dB (cubic term +0.002), against 58.8 dB and 45.3 dB on the extracted ring with the same keep-alive |
+| model bench with the schematic ring at tt and ff | SNDR 71.1 dB and 70.4 dB (cubic term +0.002), against 58.8 dB and 45.3 dB on the extracted ring |
 
 ## Getting started
 
@@ -77,7 +78,7 @@ Run the tests:
 
 Run the logic through the OpenROAD flow on its own with `make flow` (see `flow/README.md`). After a sign-off, `build/venv/bin/python3 scripts/datasheet_plots.py` draws the datasheet's plots from `build/signoff/adc` into `doc/`.
 
-`.ci/run` does all of this except the plots on a fresh machine with the same `build/venv`, and runs `signoff run` on every configuration in `signoff/`. A whole sign-off of the macro takes 78 to 87 minutes on 8 cores. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
+`.ci/run` does all of this except the plots on a fresh machine with the same `build/venv`, and runs `signoff run` on every configuration in `signoff/`. A whole sign-off of the macro took 30 minutes on 8 cores in the CI run named under Results. Three make targets run benches that no locked row reads, and record their figures under `build/`: `make sampler` (the sampler bench at tt, ss and ff), `make crossed` (block and tuning benches at the crossed corners) and `make parts` (headroom and noise by device, schematic only).
 
 ## Layout of the project
 
@@ -155,32 +156,32 @@ The sign-off configuration `signoff/adc.toml` is of kind models and includes the
 | logic | command (`scripts/logic_bench.py`): mkp_digital in Icarus against the model's tap words and the bit-exact reference `model/logic.py`, with pd pulses, a reset pulse and bubbles, and a reset test | failures, unknown_outputs, vectors |
 | flow | command (`scripts/flow.py`): the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations |
 
-A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it. The planted fault `opening_strip_unwired` leaves one diffusion strip of every MOS row unwired in the layout script, and LVS of mkp_mirror must fail with it. The planted fault `tail_reference_resistor_long` draws the tail reference's degeneration at l=7 instead of l=2, so the rings run between 37 MHz and 40 MHz at tt and the model's codes lose a turn, and the agreement row must fail with it. The planted logic fault `logic_comb_every_cycle` loads the second comb's delay register every cycle, and the logic bench must fail with it.
+A sample is bad when either ring's code differs by two states or more from that ring's phase advance, counted from its tap edges in the event dump, or when a ring's edges leave their tap order, or (steps only) when code_p - code_n has the wrong sign for the input. The planted fault `reference_switch_left_out` removes the reference path's power-down switch, and the sleep row must fail with it. The planted fault `opening_strip_unwired` leaves one diffusion strip of every MOS row unwired in the layout script, and LVS of mkp_mirror must fail with it. The planted fault `tail_reference_resistor_long` draws the tail reference's degeneration at l=12 instead of l=2, so the rings run near 37 MHz at tt and the model's codes lose a turn, and the agreement row must fail with it. The planted logic fault `logic_comb_every_cycle` loads the second comb's delay register every cycle, and the logic bench must fail with it.
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run). The whole of `.ci/run` took 84 min of wall time. The sign-off of the macro took 77 min 43 s of wall time and 366 min of CPU time (user and system, `time`), which includes the start-up of every run and the Python scripts, and the four block configurations took 11 min, so the sign-off sums to 377 CPU-minutes. The build, the layout script and the tests were not timed.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by the CI run named under Results (8 cores, one thread a run), which was run under `time`: the whole of `.ci/run`, with the build, the layout script, the sign-off of every configuration and the tests, took 32 min 29 s of wall time and 138 CPU-minutes (user and system). Of these the sign-off of the macro took 29 min 53 s and 132 CPU-minutes, and the four block configurations about 6 CPU-minutes.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| steps | 8 (three corners, five mismatch samples at tt) | 5380 | 757 |
-| model | 8 (three corners, five mismatch samples at tt) | 3688 | 478 |
-| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 3083 | 288 |
-| sine | 1 | 2358 | 2358 |
-| agreement | 3 | 2183 | 773 |
-| agreement with the planted fault `tail_reference_resistor_long` | 3 | 2096 | 756 |
-| pulling | 1 | 1060 | 1060 |
-| wakeup | 3 | 953 | 349 |
-| flow | 1 | 564 | 564 |
-| active | 1 | 321 | 321 |
-| sleep | 3 | 184 | 64 |
-| sleep with the planted fault `reference_switch_left_out` | 3 | 151 | 51 |
-| noise, loop | 9 | 13 | 2 |
+| steps | 8 (three corners, five mismatch samples at tt) | 1818 | 287 |
+| model | 8 (three corners, five mismatch samples at tt) | 1128 | 150 |
+| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 1119 | 111 |
+| sine | 1 | 903 | 903 |
+| agreement | 3 | 816 | 302 |
+| agreement with the planted fault `tail_reference_resistor_long` | 3 | 752 | 284 |
+| pulling | 1 | 553 | 553 |
+| flow | 1 | 276 | 276 |
+| wakeup | 3 | 274 | 95 |
+| active | 1 | 101 | 101 |
+| sleep | 3 | 67 | 24 |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 67 | 23 |
+| noise, loop | 9 | 6 | 1 |
 | logic, ideal, logic with its planted fault | 3 | not counted | |
-| all, macro | 61 | 22034 | |
-| ring_block (mkp_ring) | 3 | 377 | 130 |
-| vco_pair (mkp_vco) | 3 | 187 | 65 |
+| all, macro | 61 | 7879 | |
+| ring_block (mkp_ring) | 3 | 166 | 56 |
+| vco_pair (mkp_vco) | 3 | 92 | 32 |
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
-| all, every configuration | 93 | 22598 (377 CPU-minutes by `time`, start-up and scripts included) | |
+| all, every configuration | 93 | 8137 | |
 
-The macro's sign-off alone is about 2.4 times the whole of CI's budget of 150 CPU-minutes, and the sine and pulling runs each take more than 15 CPU-minutes, so on a 2-core machine it would overrun the 120-minute limit; this stands in `signoff/pending` as `cpu_budget`. The steps and sine runs now start awake, and the tuning, wake-up and pulling runs use the front end and rings without the sampler bank, which halved the steps row and the block benches against the previous run. The model's characterisation and the agreement bench, with its planted fault, added 7,000 s. A whole-macro transient of the drawn core costs about 450 s of CPU a simulated microsecond, and the core harness about 250 s.
+The whole of CI is inside 200 CPU-minutes and the aim of 150, but the sine run took 903 s, 3 s over 15 CPU-minutes, so `cpu_budget` stays in `signoff/pending`. The CPU time of a run varies from run to run on the same machine: the sign-off run of 6ac4b91 on the same day, with the same circuit and figures, counted 6,734 s of analysis for the macro and 689 s for the sine run. The runs of 2026-12-21 were made on a slower machine, where the same benches counted 2.8 times as much analysis time (22,034 s for the macro, 377 CPU-minutes for the sign-off of every configuration), so CI's time depends on the machine that runs it.
