@@ -287,7 +287,7 @@ Limitations
 The following figures are not met, and each stands in ``signoff/pending`` with its reason.
 
 - The front end's input-referred noise is 16.98 uV to 25.15 uV over the corners and both temperature ends, against 20 uV. The ring's 1:4 PMOS leg and the mirror device MF dominate, and a 1:1 leg would cost about 45 uA that the active-current limit cannot give.
-- The model's SNDR is 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff, and 58.2 dB in the worst of five mismatch samples at tt, against 60 dB, and is limited by the third harmonic. The drawn ring's tuning curve bends at the high end because each stage's node shares charge with the wiring of the shared rails VL and VH at the start of a falling ramp. The schematic ring gives about 71 dB at tt and 70 dB at ff.
+- The model's SNDR is 58.8 dB at tt, 59.0 dB at ss and 45.3 dB at ff, and 58.2 dB in the worst of five mismatch samples at tt, against 60 dB. The third harmonic limits it at each corner, and the second, from the rings' mismatch, in the worst sample. The drawn ring's tuning curve bends at the high end because each stage's node shares charge with the wiring of the shared rails VL and VH at the start of a falling ramp. The schematic ring gives about 71 dB at tt and 70 dB at ff.
 - The bias block, the sampler, the clock driver and the macro's top level are not drawn, so the wire loads between blocks are estimates.
 - No bound on the ring current is built. Beyond about 37 MHz a ring advances by 14 states in some samples and the codes lose a turn. At 60 uA, about twice full scale, the extracted ring runs at 35.6 MHz at tt, about 28.8 MHz at ss and 33.7 MHz at ff (ring bench), but at 41.5 MHz at ff, -40 C, 1.98 V with resistors and capacitors low.
 - At 1.62 V and 105 C, inside the specified range, the span over full scale is 11.39 MHz at tt and 9.03 MHz at ss against 12 MHz (tuning bench, extracted core), and at ss the ring saturates above about 40 uA. With the resistors and capacitors at the other extreme from the transistors, it is 10.90 MHz at ff (resistors and capacitors high) and 11.41 MHz at ss (low) at 1.62 V, 105 C (crossed corners, tuning bench, extracted core).
