@@ -184,4 +184,4 @@ Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspic
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
 | all, every configuration | 93 | 8137 | |
 
-The whole of CI is inside 200 CPU-minutes and the aim of 150, but the sine run took 903 s, 3 s over 15 CPU-minutes, so `cpu_budget` stays in `signoff/pending`. The CPU time of a run varies from run to run on the same machine: the sign-off run of 6ac4b91 on the same day, with the same circuit and figures, counted 6,734 s of analysis for the macro and 689 s for the sine run. The runs of 2026-12-21 were made on a slower machine, where the same benches counted 2.8 times as much analysis time (22,034 s for the macro, 377 CPU-minutes for the sign-off of every configuration), so CI's time depends on the machine that runs it.
+The whole of CI is inside 200 CPU-minutes and the aim of 150, but the sine run is over 15 CPU-minutes, so `cpu_budget` stays in `signoff/pending`, which also gives how far these figures move between runs and machines.
