@@ -160,28 +160,28 @@ A sample is bad when either ring's code differs by two states or more from that 
 
 ## CPU time
 
-Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by `.ci/run` on a clean clone of commit 4d42d2f on 2026-12-22 (8 cores, one thread a run), the last CI run, which had the same circuit and the same figures as the run named under Results and was run under `time`: the whole of `.ci/run`, with the build, the layout script, the sign-off of every configuration and the tests, took 32 min 22 s of wall time and 137 CPU-minutes (user and system). Of these the sign-off of the macro took 29 min 32 s and 131 CPU-minutes, and the four block configurations about 6 CPU-minutes.
+Every bench deck ends with `rusage time`, and `scripts/cpu_table.py` sums ngspice's count of the CPU time that each run spent in analyses (loading the netlist and the models, a few seconds a run, is not in it). The model and agreement benches sum the same count from their own ngspice runs, and the flow counts the CPU time of all its processes. The logic and ideal benches run no ngspice and are not counted (seconds each). These are the figures printed by `.ci/run` on a clean clone of commit 438eb79 on 2026-12-22 (8 cores, one thread a run), the last CI run, which had the same circuit and the same figures as the run named under Results and was run under `time`: the whole of `.ci/run`, with the build, the layout script, the sign-off of every configuration and the tests, took 31 min 9 s of wall time and 132 CPU-minutes (user and system). Of these the sign-off of the macro took 28 min 40 s and 126 CPU-minutes, and the four block configurations about 5 CPU-minutes.
 
 | Bench | Runs | Analysis CPU time, all runs (s) | Longest run (s) |
 |---|---|---|---|
-| steps | 8 (three corners, five mismatch samples at tt) | 1868 | 268 |
-| model | 8 (three corners, five mismatch samples at tt) | 1075 | 155 |
-| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 1115 | 102 |
-| sine | 1 | 868 | 868 |
-| agreement | 3 | 762 | 267 |
-| agreement with the planted fault `tail_reference_resistor_long` | 3 | 734 | 276 |
-| pulling | 1 | 518 | 518 |
-| flow | 1 | 247 | 247 |
-| wakeup | 3 | 333 | 122 |
-| active | 1 | 123 | 123 |
-| sleep | 3 | 78 | 26 |
-| sleep with the planted fault `reference_switch_left_out` | 3 | 59 | 25 |
+| steps | 8 (three corners, five mismatch samples at tt) | 1909 | 266 |
+| model | 8 (three corners, five mismatch samples at tt) | 1043 | 142 |
+| tuning | 14 (three corners, two supplies, at the corner's own temperature, tt also at -40 C and 105 C, ss at 105 C and ff at -40 C) | 1035 | 95 |
+| sine | 1 | 822 | 822 |
+| agreement | 3 | 690 | 252 |
+| agreement with the planted fault `tail_reference_resistor_long` | 3 | 711 | 268 |
+| pulling | 1 | 495 | 495 |
+| flow | 1 | 251 | 251 |
+| wakeup | 3 | 308 | 112 |
+| active | 1 | 126 | 126 |
+| sleep | 3 | 78 | 32 |
+| sleep with the planted fault `reference_switch_left_out` | 3 | 50 | 17 |
 | noise, loop | 9 | 6 | 1 |
 | logic, ideal, logic with its planted fault | 3 | not counted | |
-| all, macro | 61 | 7786 | |
-| ring_block (mkp_ring) | 3 | 176 | 61 |
-| vco_pair (mkp_vco) | 3 | 81 | 28 |
+| all, macro | 61 | 7523 | |
+| ring_block (mkp_ring) | 3 | 156 | 54 |
+| vco_pair (mkp_vco) | 3 | 77 | 27 |
 | gm_block and mirror_match (mkp_gm, mkp_mirror, with the layout fault and 20 mismatch samples) | 26 | under 1 | |
-| all, every configuration | 93 | 8043 (137 CPU-minutes for the whole of `.ci/run` by `time`, start-up, scripts, build and tests included) | |
+| all, every configuration | 93 | 7756 (132 CPU-minutes for the whole of `.ci/run` by `time`, start-up, scripts, build and tests included) | |
 
-In this run the whole of CI is inside 200 CPU-minutes and the aim of 150, and the longest run, sine, is 32 s under 15 CPU-minutes. The same sine run took 903 s and 897 s in the two CI runs before it, so `cpu_budget` stays in `signoff/pending`, which also gives how far these figures move between runs and machines.
+In this run the whole of CI is inside 200 CPU-minutes and the aim of 150, and the longest run, sine, is 78 s under 15 CPU-minutes. The same sine run took 903 s, 897 s and 868 s in the three CI runs before it that day, so `cpu_budget` stays in `signoff/pending`, which also gives how far these figures move between runs and machines.
